@@ -1,0 +1,42 @@
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export TMPDIR ?= /tmp
+
+.PHONY: all ctrl lock test pytest signoff sweep clean
+
+all: ctrl
+
+# CONTROL LOGIC
+ctrl: build/ctrl/budiv_ctrl.spice
+
+build/ctrl/typ.lib: $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/ctrl
+	cp $< $@
+
+build/ctrl/budiv_ctrl.json: rtl/budiv_ctrl.sv scripts/synth_ctrl.ys build/ctrl/typ.lib
+	yosys -q -l build/ctrl/yosys.log -s scripts/synth_ctrl.ys
+
+build/ctrl/budiv_ctrl.spice: build/ctrl/budiv_ctrl.json scripts/ctrl_netlist.py
+	python3 scripts/ctrl_netlist.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice budiv_ctrl $@
+
+# MAIN JOB
+lock: ctrl
+	signoff sim signoff/budiv.toml lock --corner tt --at ratio=12,band=0
+
+# TESTS
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: ctrl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# RATIO SWEEP
+sweep: ctrl
+	scripts/ratio_sweep.sh tt
+	scripts/ratio_sweep.sh ff_cold
+
+clean:
+	rm -rf build spec
