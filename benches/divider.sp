@@ -1,13 +1,116 @@
-probe
-.param ratio=10
-v1 a 0 {vdd}
-r1 a 0 {1k*ratio}
-.tran 1n 10n
+budiv divider bench
+
+.param ratio=9
+.param fin=850e6
+.param ten=3n
+* en release, the first match, then three frame periods of which the last two are measured
+.param tstop={ten + (7*ratio + 2)/(2*fin) + 1n}
+
+* SUPPLIES
+* the divider has its own source so that its power can be read
+vsup vdd 0 {vdd}
+vsupdiv vdddiv 0 {vdd}
+
+* CONSTANTS FOR THE MEASUREMENT
+vfin nfin 0 {fin/1e9}
+vratio nratio 0 {ratio}
+
+* RATIO PINS
+vr0 r0src 0 {vdd*(ratio - 2*floor(ratio/2))}
+vr1 r1src 0 {vdd*(floor(ratio/2) - 2*floor(ratio/4))}
+vr2 r2src 0 {vdd*(floor(ratio/4) - 2*floor(ratio/8))}
+vr3 r3src 0 {vdd*(floor(ratio/8) - 2*floor(ratio/16))}
+vr4 r4src 0 {vdd*(floor(ratio/16) - 2*floor(ratio/32))}
+vr5 r5src 0 {vdd*(floor(ratio/32) - 2*floor(ratio/64))}
+rr0 r0src ratio0 1k
+rr1 r1src ratio1 1k
+rr2 r2src ratio2 1k
+rr3 r3src ratio3 1k
+rr4 r4src ratio4 1k
+rr5 r5src ratio5 1k
+xctrl vdd 0 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5
++ word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6
++ word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 budiv_ctrl
+
+* INPUT CLOCK
+* 100 ps edges through 50 Ohm into two inverters sized as the VCO's output buffer
+vclk clksrc 0 pulse(0 {vdd} 0.2n 100p 100p {0.5/fin - 100p} {1/fin})
+rclk clksrc clkin 50
+XMPB1 ob clkin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB1 ob clkin 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB2 clk ob vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNB2 clk ob 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+cob ob 0 1f
+
+* ENABLE
+ven ensrc 0 pulse(0 {vdd} {ten} 100p 100p 1 2)
+ren ensrc en 50
+
+* DEVICE UNDER TEST
+xdiv vdddiv 0 clk en
++ word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6
++ word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 frame budiv_div
+
+* LOADS
+* the clk pin buffer shares the VCO output with the divider, and frame drives the detector's fb input and the pin
+xclkbuf vdd 0 clk en clkpin budiv_clkbuf
+cclkpin clkpin 0 50f
+rrefl refl 0 10k
+xpfd vdd 0 refl frame en up upb dn dnb budiv_pfd
+cframe frame 0 20f
+
+.tran 2p {tstop} 0 5p
+
 .control
+save v(frame) v(xdiv.rst) v(vdd) i(vsupdiv) v(nfin) v(nratio) v(en)
 run
-shell pwd
-shell env | grep SIGNOFF
-wrdata probe.txt v(a)
-echo "dummy = 1"
+
+* CONSTANTS
+let vhalf = v(vdd)[0]/2
+let fin = v(nfin)[0]*1e9
+let ratio = v(nratio)[0]
+meas tran t_en when v(en)=vhalf rise=1
+
+* FRAME EDGES
+* the first rise leaves the output flop's reset state, so the periods are taken from the second rise on
+meas tran r2 when v(frame)=vhalf rise=2 td=t_en
+meas tran r3 when v(frame)=vhalf rise=3 td=t_en
+meas tran r4 when v(frame)=vhalf rise=4 td=t_en
+meas tran f2 when v(frame)=vhalf fall=1 td=r2
+meas tran f3 when v(frame)=vhalf fall=1 td=r3
+
+* COUNT
+* the period farthest from the ratio, signed, and the mean
+let e2 = (r3 - r2)*fin - ratio
+let e3 = (r4 - r3)*fin - ratio
+let ratio_error = e2
+if abs(e3) > abs(ratio_error)
+  let ratio_error = e3
+end
+let ratio_mean_error = (r4 - r2)*fin/2 - ratio
+
+* DUTY
+* the measured period farthest from 50%
+let d2 = 100*(f2 - r2)/(r3 - r2)
+let d3 = 100*(f3 - r3)/(r4 - r3)
+let duty_pct = d2
+if abs(d3 - 50) > abs(duty_pct - 50)
+  let duty_pct = d3
+end
+
+* RESET PULSE
+* the pulses behind the second frame fall and the third frame rise, one from each word at odd N
+meas tran sr1 when v(xdiv.rst)=vhalf rise=1 td=r2
+meas tran sf1 when v(xdiv.rst)=vhalf fall=1 td=sr1
+meas tran sr2 when v(xdiv.rst)=vhalf rise=1 td=f2
+meas tran sf2 when v(xdiv.rst)=vhalf fall=1 td=sr2
+let reset_ps = min(sf1 - sr1, sf2 - sr2)*1e12
+
+* POWER
+meas tran idiv avg i(vsupdiv) from=r2 to=r4
+let div_power_uw = -idiv*v(vdd)[0]*1e6
+
+print ratio_error ratio_mean_error duty_pct reset_ps div_power_uw
 .endc
+
 .end
