@@ -22,7 +22,7 @@ build/ctrl/budiv_ctrl.spice: build/ctrl/budiv_ctrl.json scripts/ctrl_netlist.py
 
 # MAIN JOB
 lock: ctrl
-	signoff sim signoff/budiv.toml lock --corner tt --at ratio=12,band=0
+	signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=12 --at band=0
 
 # TESTS
 test: pytest signoff

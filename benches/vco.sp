@@ -35,15 +35,16 @@ xclkbuf vddbuf 0 clk_vco en clk budiv_clkbuf
 cpin clk 0 50f
 
 .control
-save v(clk_vco) v(bandsrc) v(vdd) i(vsupvco) i(vsupbuf)
+save v(clk_vco) v(clk) v(bandsrc) v(vdd) i(vsupvco) i(vsupbuf)
 
 * Vectors die with their plot at every reset, so results are kept in shell variables between runs.
 
 * FIRST POINT
 * 8 periods from the third rising edge after 15 ns, once the bias block has settled from en
+* 220 ns because the ring starts late at ss_cold, where the floor current alone runs it
 alterparam vc = 0.3
 reset
-tran 2p 110n 0 10p
+tran 2p 220n 0 10p
 meas tran vsup find v(vdd) at=5n
 meas tran vband find v(bandsrc) at=5n
 let vhalf = vsup / 2
@@ -67,9 +68,11 @@ reset
 tran 2p 70n 0 10p
 meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
 meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
-meas tran tf when v(clk_vco)=$vhalf fall=8 td=ta
+* duty on the pin clock, mean of 8 high times
+meas tran tca when v(clk)=$vhalf rise=3 td=15n
+meas tran tcf when v(clk)=$vhalf fall=8 td=tca
 let freq = 8 / (tb - ta)
-let duty = ((tf - ta) * freq - 7) * 100
+let duty = ((tcf - tca) * freq - 7) * 100
 set f_top = "$&freq"
 set duty = "$&duty"
 
@@ -89,7 +92,11 @@ set fr0 = $f_bottom
 set v1 = 0.75
 set fr1 = $f_top
 repeat 4
-  let vnew = $v1 + ($target - $fr1) * ($v1 - $v0) / ($fr1 - $fr0)
+  let dfr = $fr1 - $fr0
+  if abs(dfr) < 1e5
+    break
+  end
+  let vnew = $v1 + ($target - $fr1) * ($v1 - $v0) / dfr
   if vnew < 0.2
     let vnew = 0.2
   end
@@ -99,7 +106,7 @@ repeat 4
   set vnew = "$&vnew"
   alterparam vc = $vnew
   reset
-  tran 2p 70n 0 10p
+  tran 2p 110n 0 10p
   meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
   meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
   meas tran ivco avg i(vsupvco) from=ta to=tb
@@ -118,7 +125,7 @@ let vlow = $v1 - 0.025
 set vlow = "$&vlow"
 alterparam vc = $vlow
 reset
-tran 2p 70n 0 10p
+tran 2p 110n 0 10p
 meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
 meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
 let freq = 8 / (tb - ta)
