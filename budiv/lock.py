@@ -101,7 +101,7 @@ def search_deck(header, netlist, vdd, ratio, band, vcontrol, stop):
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop}", "wrdata search.txt v(clk_vco) v(frame)", ".endc", ".end", ""])
 
 
-def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop):
+def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, output="lock.txt"):
     reference_delay = first_edge - 50e-12
     return "\n".join([
         "* Closed loop", f".include {header}", f".include {netlist}", f".include {pll}", *stimulus(vdd, ratio, band),
@@ -112,7 +112,7 @@ def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop):
         f".ic v(xdut.vctrl)={vstart:.6f} v(xdut.xlf.vz)={vstart:.6f}",
         ".save v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop}",
-        "wrdata lock.txt v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)", ".endc", ".end", ""])
+        f"wrdata {output} v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)", ".endc", ".end", ""])
 
 
 # RUNS
@@ -130,7 +130,7 @@ def ngspice(folder, name, text):
 
 def run_search(folder, header, netlist, vdd, ratio, band, vcontrol):
     """Frequency at a held control voltage and the first frame edge after enable."""
-    periods = 40
+    periods = 24
     stop = 20e-9 + periods * 1.25 / (ratio * REFERENCE_HZ) + 2 * ratio / (ratio * REFERENCE_HZ) + 2e-9 * ratio
     name = f"search_{vcontrol:.4f}".replace(".", "p")
     ngspice(folder, name, search_deck(header, netlist, vdd, ratio, band, vcontrol, f"{stop:.4g}"))
@@ -174,7 +174,17 @@ def main():
     # LOCKED CONTROL VOLTAGE
     vlock = find_lock_voltage(folder, header, netlist, vdd, ratio, band)
     vstart = vlock + START_OFFSET_V
-    first_edge = run_search(folder, header, netlist, vdd, ratio, band, vstart)[1]
+
+    # FIRST FRAME EDGE
+    # A short run of the closed loop itself with ref held low gives the first frame edge exactly, since the
+    # circuit is the same until ref first rises. A search run with vctrl held by a source put it 1 ns late.
+    start_stop = 40e-9 + (ratio + 1) / (ratio * REFERENCE_HZ)
+    ngspice(folder, "start", lock_deck(header, netlist, pll, vdd, ratio, band, vstart, 1.0, f"{start_stop:.6g}", "start.txt"))
+    time, (frame,) = read_wrdata(folder / "start.txt", ["v(frame)"])
+    frames = crossings(time, frame, vdd / 2, "rise")
+    if frames.size < 1:
+        raise SystemExit(f"no frame edge within {start_stop * 1e9:.0f} ns of enable")
+    first_edge = float(frames[0])
     print(f"vlock_v = {vlock:.5f}")
     print(f"vstart_v = {vstart:.5f}")
     print(f"first_edge_ns = {first_edge * 1e9:.4f}")

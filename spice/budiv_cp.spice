@@ -1,5 +1,12 @@
 .subckt budiv_cp vdd vss up upb dn dnb band en ib_cp out
 
+* The balancer is a subcircuit of its own, so that the loops bench can open its loop at vbal
+xcore vdd vss up upb dn dnb band en ib_cp out x vbal budiv_cp_core
+xbal vdd vss ib_cp x out vbal budiv_cp_bal
+.ends budiv_cp
+
+.subckt budiv_cp_core vdd vss up upb dn dnb band en ib_cp out x vbal
+
 * LOGIC
 XMIB1 bandb band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIB2 bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -45,27 +52,8 @@ XMTRIMR sur vbal vss vss sg13_lv_nmos w=2.9u l=4u ng=1 as=0.986p ad=0.986p ps=6.
 XMSDR x vdd sdr vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDNR sdr ib_cp vss vss sg13_lv_nmos w=9.7u l=4u ng=1 as=3.298p ad=3.298p ps=20.08u pd=20.08u
 XMCR x ib_cp vss vss sg13_lv_nmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* Dominant pole of the balancer loop
-XCX x vss cap_cmim w=30u l=30u
-
-* BALANCER
-* Complementary input pairs, because out spans 0.3 to 0.75 V and neither device type covers it alone at ss and -40 C
-* Input gates on out are kept under 0.5 um2 each for leakage
-XMNPB pb ib_cp vss vss sg13_lv_nmos w=1.12u l=4u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMPB pb pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNT tn ib_cp vss vss sg13_lv_nmos w=1.12u l=4u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
-XMNA vbal x tn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB nl out tn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPLA nl nl vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPLB vbal nl vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPT tp pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPA vbal x tp vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPBB pl out tp vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNLA pl pl vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNLB vbal pl vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* The amplifier's output current runs into a diode, so vbal is a low-impedance node and x holds the only slow pole
-XMPBASE vbal pb vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMVD vbal vbal vss vss sg13_lv_nmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* Dominant pole of the balancer loop, large enough to hold 57 degrees at ff where the vbal pole nears crossover
+XCX x vss cap_cmim w=45u l=45u
 
 * PRESET
 * With en low the pump has no bias and out is pulled to about 0.42 vdd
@@ -81,21 +69,69 @@ XCW1 out vss cparasitic c=5f
 XCW2 pg vss cparasitic c=2f
 XCW3 su vss cparasitic c=1f
 XCW4 sd vss cparasitic c=1f
-XCW5 vbal vss cparasitic c=3f
-XCW6 x vss cparasitic c=2f
-XCW7 pgr vss cparasitic c=2f
-XCW8 ib_cp vss cparasitic c=3f
-XCW9 pb vss cparasitic c=1f
-XCW10 tn vss cparasitic c=1f
-XCW11 tp vss cparasitic c=1f
-XCW12 nl vss cparasitic c=1f
-XCW13 pl vss cparasitic c=1f
-XCW14 bandb vss cparasitic c=1f
-XCW15 enb vss cparasitic c=1f
-XCW16 pmid vss cparasitic c=1f
-XCW17 sur vss cparasitic c=1f
-XCW18 sdr vss cparasitic c=1f
-XCW19 bd2 vss cparasitic c=1f
-XCW20 ptop vss cparasitic c=1f
-XCW21 ps vss cparasitic c=1f
-.ends budiv_cp
+XCW5 x vss cparasitic c=2f
+XCW6 pgr vss cparasitic c=2f
+XCW7 ib_cp vss cparasitic c=3f
+XCW8 bandb vss cparasitic c=1f
+XCW9 enb vss cparasitic c=1f
+XCW10 pmid vss cparasitic c=1f
+XCW11 sur vss cparasitic c=1f
+XCW12 sdr vss cparasitic c=1f
+XCW13 bd2 vss cparasitic c=1f
+XCW14 ptop vss cparasitic c=1f
+XCW15 ps vss cparasitic c=1f
+.ends budiv_cp_core
+
+.subckt budiv_cp_bal vdd vss ib_cp x out vbal
+
+* INPUT PAIRS
+* Complementary pairs, because out spans 0.3 to 0.75 V and neither device type covers it alone at ss and -40 C
+* Input gates on out are kept under 0.5 um2 each for leakage
+XMNPB pb ib_cp vss vss sg13_lv_nmos w=1.12u l=4u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMPB pb pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNT tn ib_cp vss vss sg13_lv_nmos w=1.12u l=4u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u
+XMNA na x tn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB nl out tn vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT tp pb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA pa x tp vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPBB pl out tp vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PAIR LOADS
+* Every pair drain sits on a diode and reaches vbal only through mirrors, so a pair near vbal's level
+* cannot lose its drain headroom and latch the loop, and a pair cut off at one end of the range adds nothing
+XMPLNA na na vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPLNB nl nl vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNLPA pa pa vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNLPB pl pl vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* TURNAROUND
+* The x-side currents are turned once more, so that all four pair currents act on vbal with the same sign
+XMPNA nm na vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNNM nm nm vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPA pm pa vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPPM pm pm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OUTPUT MIRRORS
+* out-side currents source into vbal, x-side currents sink from it
+XMPOB vbal nl vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPOA vbal pm vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNOA vbal nm vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNOB vbal pl vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT
+* The amplifier's output current runs into a diode, so vbal is a low-impedance node and x holds the only slow pole
+XMPBASE vbal pb vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVD vbal vbal vss vss sg13_lv_nmos w=0.8u l=4u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* WIRE LOADS
+XCW1 vbal vss cparasitic c=3f
+XCW2 pb vss cparasitic c=1f
+XCW3 tn vss cparasitic c=1f
+XCW4 tp vss cparasitic c=1f
+XCW5 nl vss cparasitic c=1f
+XCW6 pl vss cparasitic c=1f
+XCW7 na vss cparasitic c=1f
+XCW8 pa vss cparasitic c=1f
+XCW9 nm vss cparasitic c=1f
+XCW10 pm vss cparasitic c=1f
+.ends budiv_cp_bal
