@@ -87,6 +87,7 @@ set f_ceiling = "$&freq"
 
 * LOCK POINT
 * secant search on the control voltage for the target frequency, then Kvco over +/-25 mV around it
+* 220 ns, as a step can land on the floor current alone, below 100 MHz
 set v0 = 0.3
 set fr0 = $f_bottom
 set v1 = 0.75
@@ -106,7 +107,7 @@ repeat 4
   set vnew = "$&vnew"
   alterparam vc = $vnew
   reset
-  tran 2p 110n 0 10p
+  tran 2p 220n 0 10p
   meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
   meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
   meas tran ivco avg i(vsupvco) from=ta to=tb
@@ -125,7 +126,7 @@ let vlow = $v1 - 0.025
 set vlow = "$&vlow"
 alterparam vc = $vlow
 reset
-tran 2p 110n 0 10p
+tran 2p 220n 0 10p
 meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
 meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
 let freq = 8 / (tb - ta)
