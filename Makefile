@@ -34,9 +34,10 @@ signoff: ctrl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RATIO SWEEP
+SWEEP_CORNER ?= tt
+
 sweep: ctrl
-	scripts/ratio_sweep.sh tt
-	scripts/ratio_sweep.sh ff_cold
+	scripts/ratio_sweep.sh $(SWEEP_CORNER)
 
 clean:
 	rm -rf build spec

@@ -38,6 +38,11 @@ cframe frame 0 20f
 
 .include $ROOT/spice/budiv_pll.spice
 
+* WORST START STATE
+* The count bits start at all ones (q high on negative-edge stages, o low on positive-edge ones), the
+* farthest state from a match, so start_ns shows that en clears the counter before it lets the VCO run.
+.ic v(xdut.xdiv.q0)={vdd} v(xdut.xdiv.o1)=0 v(xdut.xdiv.q2)={vdd} v(xdut.xdiv.o3)=0 v(xdut.xdiv.q4)={vdd} v(xdut.xdiv.o5)=0
+
 .control
 save v(en) v(xdut.clk_vco) v(frame) v(vdd)
 tran 20p 260n

@@ -55,6 +55,51 @@ Divider too slow for 850 MHz (first attempt)
   does not (divider bench, schematic, ``signoff sim signoff/budiv.toml
   divider --schematic --samples 0``).
 
+Early compare and one-gate carries (second attempt)
+  The match W = word is now decoded one input half-period early, as
+  W = word - 1, and fires on the clock edge that makes W = word, so the
+  compare has a whole half-period to settle. The count bits of word - 1 equal
+  word_lo[6:1] for both words, because word_hi = word_lo + 1, so the six-bit
+  compare is static and only bit 0 of the word is chosen by the select flop.
+  word_hi[6:1] is left unconnected in the divider. Each carry comes from a
+  flop's internal node, one gate a bit, with the flops alternating negative
+  and positive edge. The match gate takes the clock on both edges through
+  equal stacks, so rising- and falling-edge matches have the same latency.
+  This counts N=2, 3, 9, 10 and 63 at 850 MHz at tt and ff_cold with duty
+  50.0 to 52.6%, and N=12 at 300 MHz at every corner the loop needs, but at
+  ss_hot only N=10 and 63 pass and at ss_cold none does (divider bench,
+  schematic, ``scripts/ratio_sweep.sh CORNER 2 3 9 10 63``). The maximum
+  input frequency at N=32 is 1.0 GHz at tt and 450 MHz at ss_cold (a copy of
+  the divider bench at other input frequencies). A kit inverter's fanout-of-4
+  delay is 48 ps at tt and 71 ps at ss_cold, so the plan's 60 ps a flop is
+  less than one gate at ss_cold. At ss_cold bit 2 reached only 0.79 V before
+  its carry pulse ended at the next rising clock edge.
+
+Gated counter clock
+  Gating the first flop's clock with a NAND added 70 to 110 ps to every count
+  at tt. The gating now sits in the first flop's supply side.
+
+Charge sharing in the first flop
+  With the clock transistor at the top of a shared stack, the stored charge
+  toggled bit 0 on rising clock edges and N=9 divided by 7 at tt. The supply
+  node is now driven as the inverse of the gate signal, with the clock
+  transistor next to the output.
+
+Operating point with en low
+  The carry node floated while en was low, and one node had only its wire
+  capacitor, so the operating point failed. The carry node now has a small
+  pull-down while en is low.
+
+Arming flop missing a late compare
+  An edge-sampled arming flop for falling-edge matches missed a compare that
+  settled 55 ps after the clock rose (N=9, tt). A latch open while the clock
+  is high replaced it.
+
+Divider bench silent on a wrong count
+  When the count was wrong, the deck's measures found no edge, and the run
+  printed no figure. The deck now counts the frame edges that exist first and
+  measures only those, and prints a wrong period as ratio_error.
+
 VCO
 ---
 
