@@ -45,7 +45,9 @@ cframe frame 0 20f
 
 .control
 save v(en) v(xdut.clk_vco) v(frame) v(vdd)
-tran 20p 260n
+* The whole macro's operating point fails at ss_cold, so the run starts from every node at 0 V
+* with the supply up and en low for its first 10 ns, and the counter at the state above.
+tran 20p 400n uic
 
 * EDGES
 let vsup = v(vdd)[0]
