@@ -43,11 +43,13 @@ cframe frame 0 20f
 * farthest state from a match, so start_ns shows that en clears the counter before it lets the VCO run.
 .ic v(xdut.xdiv.q0)={vdd} v(xdut.xdiv.o1)=0 v(xdut.xdiv.q2)={vdd} v(xdut.xdiv.o3)=0 v(xdut.xdiv.q4)={vdd} v(xdut.xdiv.o5)=0
 
+* The dynamic nodes of the detector and divider have no DC path while en is low, and without a
+* 1 TOhm shunt on every node the whole macro's operating point fails at ss_cold.
+.option rshunt=1e12
+
 .control
 save v(en) v(xdut.clk_vco) v(frame) v(vdd)
-* The whole macro's operating point fails at ss_cold, so the run starts from every node at 0 V
-* with the supply up and en low for its first 10 ns, and the counter at the state above.
-tran 20p 400n uic
+tran 20p 400n
 
 * EDGES
 let vsup = v(vdd)[0]

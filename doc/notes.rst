@@ -150,3 +150,25 @@ Converter that tracks the ring (third attempt)
   only near 0.75 V at ss_cold, and a single 28.8 um PMOS finger gave less
   current than a 7.2 um one, so wide devices are split into repeated
   instances.
+
+Whole macro
+-----------
+
+Operating point at ss_cold
+  The operating point of the whole macro failed at ss_cold with en low, in
+  the startup bench and in the lock bench's searches, because the dynamic
+  nodes of the detector and the divider have no DC path while they are held.
+  A first fix started the startup bench from every node at 0 V, but then the
+  filter starts at 0 V instead of its preset and the figure is not the one
+  the row asks for (190 ns at tt in the high band against 72 ns). The bench
+  now sets a 1 TOhm shunt on every node, which lets the operating point
+  converge and adds 1 pA per volt.
+
+High band at ss_cold does not start
+  From enable at ss_cold in the high band (N=32), frame has not toggled twice
+  390 ns later, while the low band starts in 99 ns (startup bench,
+  schematic). The VCO starts from the preset above the divider's maximum at
+  that corner, 450 MHz at N=32, so the divider miscounts. This is the case of
+  the design review in which the VCO outruns the divider. It stays open until
+  the divider is faster at ss_cold or the ceiling follows the divider's
+  maximum.
