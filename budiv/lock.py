@@ -70,6 +70,10 @@ def ripple(value, chosen):
 
 # DECKS
 
+# The held dynamic nodes of the detector and divider have no DC path while en is low, and the operating point
+# fails at ss_cold without a 1 TOhm shunt on every node.
+SHUNT = ".option rshunt=1e12"
+
 def stimulus(vdd, ratio, band):
     bits = [(ratio >> i) & 1 for i in range(6)]
     lines = ["vdd vdd 0 {vdd}", "vss vss 0 0", "iib 0 ibias dc 20u"]
@@ -85,7 +89,7 @@ def stimulus(vdd, ratio, band):
 def search_deck(header, netlist, vdd, ratio, band, vcontrol, stop):
     """The VCO with its real loads and the divider, control held at vcontrol, started by en as in the loop."""
     return "\n".join([
-        "* VCO search", f".include {header}", f".include {netlist}", *stimulus(vdd, ratio, band),
+        "* VCO search", f".include {header}", f".include {netlist}", SHUNT, *stimulus(vdd, ratio, band),
         "vreflow ref 0 0",
         f"vcontrol vctrl 0 {vcontrol}",
         "xbias vdd vss ibias en ib_cp ib_vco budiv_bias",
@@ -104,7 +108,7 @@ def search_deck(header, netlist, vdd, ratio, band, vcontrol, stop):
 def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, output="lock.txt"):
     reference_delay = first_edge - 50e-12
     return "\n".join([
-        "* Closed loop", f".include {header}", f".include {netlist}", f".include {pll}", *stimulus(vdd, ratio, band),
+        "* Closed loop", f".include {header}", f".include {netlist}", f".include {pll}", SHUNT, *stimulus(vdd, ratio, band),
         f"vrefsrc refsrc 0 pulse(0 {vdd} {reference_delay:.6g} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6g} {1 / REFERENCE_HZ:.6g})",
         "rref refsrc ref 50",
         "xdut vdd vss ref ibias en band ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 clk frame budiv_pll",
