@@ -31,9 +31,46 @@ negative-edge TSPC toggle flops with a custom compare. It compares N + 1 after
 a match taken with the clock high and N after one taken with the clock low,
 so each half of frame is exactly N input half-periods at odd N too.
 
-RESULTS
+Results
+-------
 
-@@RESULTS@@
+Every figure below is from the schematic (no block is drawn yet), with
+junction areas and estimated wire loads, and names the run that made it.
+Rows not met stand in `signoff/pending` with their best figures.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| lock_low_band, N=12, tt | at most 40 cycles | 32 cycles, start phase 0.4 ps | `make lock` |
+| lock_high_band, N=32, tt | at most 40 cycles | 33 cycles, start phase 0.3 ps | `signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=32 --at band=1` |
+| power at 800 MHz, tt | at most 1.6 mW | 0.572 mW | the same run |
+| power at 300 MHz, tt | none | 0.269 mW | `make lock` |
+| ripple_low_band, tt (stretch) | at most 3 mV | 61 mV, not met | `make lock` |
+| ripple_high_band, tt (stretch) | at most 3 mV | 79 mV, not met | the N=32 run |
+| cp_mismatch, every corner | at most 5% | 0.63 to 2.14% | `signoff sim signoff/budiv.toml cp --corner C --schematic --samples 0` |
+| cp_mismatch_samples, tt | at most 5% | 0.68 to 1.87% over 3 samples | `signoff sim signoff/budiv.toml cp --corner tt --schematic --samples 3 --at band=0` |
+| amplifier_stability, every corner | at least 45 deg | 56.9 deg (ff_hot, band 0, 0.3 V) | `signoff sim signoff/budiv.toml loops --schematic --samples 0` |
+| startup, tt | at most 200 ns | 120.7 ns (band 0), 189.5 ns (band 1), from a zero start | `signoff sim signoff/budiv.toml startup --corner tt --schematic --samples 0` |
+| startup, ss_cold | at most 200 ns | 99 ns (band 0), no second frame toggle within 390 ns (band 1), not met | the same, at ss_cold |
+| vco band 0, tt | at most 250 / at least 400 MHz | 159.3 / 456.7 MHz, ceiling 524 MHz | `signoff sim signoff/budiv.toml vco --corner tt --schematic --samples 0 --at band=0` |
+| vco band 1, tt | at most 400 / at least 800 MHz | 237.7 / 891.4 MHz, ceiling 992 MHz | the same, band 1 |
+| vco, slow and fast corners | as above | band 0 top 371 MHz at ss_hot, band 1 top 570 MHz at ss_cold, bottoms 254 and 410 MHz at ff_hot, not met | the same, every corner |
+| divider_count at 850 MHz | within 0.01 | exact at N=2, 3, 9, 10, 63 at tt and ff_cold; misses at ss_hot (N=2, 3, 9) and ss_cold (every ratio) | `scripts/ratio_sweep.sh CORNER 2 3 9 10 63` |
+| divider_duty at 850 MHz | 47 to 53% | 50.5 to 50.8% at tt (N=9, 10), 50.9% at ss_hot (N=10) | the same |
+| divider maximum, N=32 | above the VCO ceiling | 1.0 GHz at tt, 450 MHz at ss_cold | a copy of the divider bench at other input frequencies |
+
+The slow-corner misses of the VCO and the divider, and their causes, are in
+`doc/notes.rst`. The faults found in the plan before design, and the test
+that covers each, are in `doc/design_review.rst`.
+
+Ratio sweep
+-----------
+
+@@SWEEP@@
+
+Run times
+---------
+
+@@TIMES@@
 
 Pins
 ----
