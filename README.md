@@ -65,7 +65,14 @@ that covers each, are in `doc/design_review.rst`.
 Ratio sweep
 -----------
 
-@@SWEEP@@
+`make sweep` runs the divider bench at 850 MHz for every ratio from 2 to 63
+at tt (`SWEEP_CORNER=ff_cold` for another corner) and prints a pass or fail
+line for each, failing a ratio that prints no figure.
+
+| Ratios | Result at tt, 850 MHz, schematic |
+|---|---|
+| 2 to 54 | all 53 pass, worst ratio_error 6.5e-05 periods, duty 50.08 to 52.65% |
+| 55 to 63 | not run to the end. The sweep was stopped at ratio 56 to free the cores for the CI run. N=63 passes at tt in `scripts/ratio_sweep.sh tt 2 3 10 63` |
 
 Run times
 ---------
