@@ -100,6 +100,39 @@ Divider bench silent on a wrong count
   printed no figure. The deck now counts the frame edges that exist first and
   measures only those, and prints a wrong period as ratio_error.
 
+Pump
+----
+
+Mismatch over mismatch samples
+  The nominal pump holds its up and down currents within 0.63 to 2.14% at
+  every corner and in both bands, and three mismatch samples at tt gave 0.68
+  to 1.87%. The CI run's 20 samples in each band gave up to 6.2% (tt, band 0,
+  sample 9), with 4 of 40 runs above 5%. The balancer's DC loop gain is only
+  7 to 29 dB, so its input pair offset and the mismatch of its mirrors reach
+  the output current. The likely fix is more gain in the balancer and longer
+  mirror devices, which has not been tried yet.
+
+Leakage onto vctrl
+  The gate-switched PMOS mirror keeps about 1 uA flowing between pulses, and
+  its output device passes 3 to 15% more than the cancelling sink takes, so
+  100 to 400 nA leak onto vctrl against the plan's 30 pA (cp bench,
+  ``leak_pa``, every corner). It sets the control ripple of 61 mV at N=12 and
+  79 mV at N=32 at tt (lock bench). A current-steering output switch that
+  dumps to a node held at the output's voltage, or a second loop that nulls
+  the current between pulses, is needed.
+
+Balancer latch at ff_hot
+  The NMOS pair's drain on the x side was vbal itself. With the input at
+  0.75 V its tail sat near vbal's level, so that device went into triode and
+  the loop became positive feedback at DC, with 21.5% mismatch at ff_hot in
+  band 0. Every pair drain now goes to a diode, and all four pair currents
+  reach vbal through mirrors (1.63% there now).
+
+Balancer phase margin at the fast corners
+  After that fix the margin was 37 to 38 degrees at ff, because the vbal pole
+  sat near 20 MHz. The capacitor on x was raised from 30 by 30 um to 45 by
+  45 um, and the least margin is now 56.9 degrees (loops bench, CI run).
+
 VCO
 ---
 
@@ -160,7 +193,7 @@ Operating point at ss_cold
   nodes of the detector and the divider have no DC path while they are held.
   A first fix started the startup bench from every node at 0 V, but then the
   filter starts at 0 V instead of its preset and the figure is not the one
-  the row asks for (190 ns at tt in the high band against 72 ns). The bench
+  the row asks for (190 ns at tt in the high band against 71 ns). The bench
   now sets a 1 TOhm shunt on every node, which lets the operating point
   converge and adds 1 pA per volt.
 

@@ -41,16 +41,17 @@ Rows not met stand in `signoff/pending` with their best figures.
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | lock_low_band, N=12, tt | at most 40 cycles | 32 cycles, start phase 0.4 ps | `make lock` |
-| lock_high_band, N=32, tt | at most 40 cycles | 33 cycles, start phase 0.3 ps | `signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=32 --at band=1` |
+| lock_low_band, N=12, other corners | at most 40 cycles | 40 (ss_hot), 27 (ff_cold), 28 (ff_hot); ss_cold does not lock, not met | CI run, `make test` |
+| lock_high_band, N=32, tt | at most 40 cycles | 33 cycles, start phase 0.3 ps | CI run, `make test`, and `signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=32 --at band=1` |
 | power at 800 MHz, tt | at most 1.6 mW | 0.572 mW | the same run |
 | power at 300 MHz, tt | none | 0.269 mW | `make lock` |
 | ripple_low_band, tt (stretch) | at most 3 mV | 61 mV, not met | `make lock` |
 | ripple_high_band, tt (stretch) | at most 3 mV | 79 mV, not met | the N=32 run |
 | cp_mismatch, every corner | at most 5% | 0.63 to 2.14% | `signoff sim signoff/budiv.toml cp --corner C --schematic --samples 0` |
-| cp_mismatch_samples, tt | at most 5% | 0.68 to 1.87% over 3 samples | `signoff sim signoff/budiv.toml cp --corner tt --schematic --samples 3 --at band=0` |
-| amplifier_stability, every corner | at least 45 deg | 56.9 deg (ff_hot, band 0, 0.3 V) | `signoff sim signoff/budiv.toml loops --schematic --samples 0` |
-| startup, tt | at most 200 ns | 120.7 ns (band 0), 189.5 ns (band 1), from a zero start | `signoff sim signoff/budiv.toml startup --corner tt --schematic --samples 0` |
-| startup, ss_cold | at most 200 ns | 99 ns (band 0), no second frame toggle within 390 ns (band 1), not met | the same, at ss_cold |
+| cp_mismatch_samples, tt | at most 5% | 6.2% worst over 20 samples in each band (tt, band 0), 4 of 40 runs outside, not met | CI run, `make test` |
+| amplifier_stability, every corner | at least 45 deg | 56.9 deg (ff_hot, band 0, 0.3 V) | CI run, `make test` |
+| startup, every corner but ss_cold | at most 200 ns | 49.2 to 90.5 ns (tt 59.6 and 70.7 ns in bands 0 and 1) | CI run, `make test` |
+| startup, ss_cold | at most 200 ns | 98.8 ns (band 0), no second frame toggle within 390 ns (band 1), not met | CI run, `make test` |
 | vco band 0, tt | at most 250 / at least 400 MHz | 159.3 / 456.7 MHz, ceiling 524 MHz | `signoff sim signoff/budiv.toml vco --corner tt --schematic --samples 0 --at band=0` |
 | vco band 1, tt | at most 400 / at least 800 MHz | 237.7 / 891.4 MHz, ceiling 992 MHz | the same, band 1 |
 | vco, slow and fast corners | as above | band 0 top 371 MHz at ss_hot, band 1 top 570 MHz at ss_cold, bottoms 254 and 410 MHz at ff_hot, not met | the same, every corner |
@@ -77,7 +78,10 @@ line for each, failing a ratio that prints no figure.
 Run times
 ---------
 
-@@TIMES@@
+The longest bench is the closed loop at N=32 in the high band at tt. It took
+61.5 minutes of wall time in the CI run, which shares the machine's eight
+cores among all benches. In that run the spec check took 3902 s (65
+minutes), and the whole of `.ci/run` on a clean clone @@CITOTAL@@
 
 Pins
 ----
