@@ -81,7 +81,11 @@ Run times
 The longest bench is the closed loop at N=32 in the high band at tt. It took
 61.5 minutes of wall time in the CI run, which shares the machine's eight
 cores among all benches. In that run the spec check took 3902 s (65
-minutes), and the whole of `.ci/run` on a clean clone @@CITOTAL@@
+minutes), the planted fault 376 s, and the whole of `.ci/run` on a clean
+clone 4284 s (71 minutes). That run ended SIGNOFF FAIL on one row,
+cp_mismatch_samples, which was not yet in `signoff/pending`. Every other
+failing row was listed. The row has since been added with its figure, and
+the whole run has not been repeated.
 
 Pins
 ----
