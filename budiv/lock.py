@@ -11,10 +11,23 @@ REFERENCE_HZ = 25e6
 WINDOW_CYCLES = 8
 TOLERANCE = 1e-3
 START_OFFSET_V = 0.060
-RUN_CYCLES = 66
+RUN_CYCLES = 64
 BIAS_A = 20e-6
 # ngspice caps its step at tstep, and 40 ps still puts 30 points in an 800 MHz period
 STEP = "40p"
+
+# Control levels of the coarse staircase, wider than the 0.3 to 0.75 V range so a corner's lock point is inside
+COARSE_LEVELS = (0.25, 0.40, 0.55, 0.70, 0.85)
+FINE_SPAN_V = 0.02
+# the ring starts from its hold state, which takes up to 40 ns at ss_cold
+START_NS = 40.0
+SETTLE_NS = 8.0
+COARSE_PERIODS = 12
+FINE_PERIODS = 24
+# the balancer settles from enable within the first 200 ns, then up and then dn are held on for 100 ns each
+PUMP_UP = (200, 300)
+PUMP_DN = (300, 400)
+PUMP_AVERAGE_NS = 50
 
 
 # MEASUREMENT
@@ -61,6 +74,14 @@ def average_power(time, supply_current, vdd, chosen):
     return -vdd * np.trapezoid(i, t) / (t[-1] - t[0])
 
 
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop."""
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise WaveformError(f"no samples from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(np.trapezoid(value[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+
+
 def ripple(value, chosen):
     picked = value[chosen]
     if picked.size < 2:
@@ -68,11 +89,57 @@ def ripple(value, chosen):
     return float(picked.max() - picked.min())
 
 
+def step_frequencies(time_edges, windows, least=4):
+    """Mean frequency of the edges inside each (start, stop) window."""
+    time_edges = np.asarray(time_edges, float)
+    frequencies = []
+    for start, stop in windows:
+        inside = time_edges[(time_edges >= start) & (time_edges < stop)]
+        if inside.size < least:
+            raise WaveformError(f"{inside.size} edges from {start * 1e9:.1f} to {stop * 1e9:.1f} ns, fewer than {least}")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def bracket(levels, frequencies, target):
+    """Control voltage at which the staircase passes target, by linear interpolation between its two neighbours."""
+    levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise WaveformError("frequency does not rise with control: " + ", ".join(f"{f / 1e6:.1f}" for f in frequencies))
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise WaveformError(f"{target / 1e6:.1f} MHz lies outside {frequencies[0] / 1e6:.1f} to "
+                            f"{frequencies[-1] / 1e6:.1f} MHz over {levels[0]:.2f} to {levels[-1]:.2f} V")
+    return float(np.interp(target, frequencies, levels))
+
+
+def lock_point(levels, frequencies, target):
+    """Control voltage for target and the slope there, from a parabola through three points around it."""
+    levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
+    if levels.size != 3 or frequencies.size != 3:
+        raise WaveformError("the lock point needs exactly three levels")
+    a, b, c = np.polyfit(levels, frequencies - target, 2)
+    roots = np.roots([a, b, c]) if abs(a) > 0 else np.array([-c / b])
+    roots = roots[np.isreal(roots)].real
+    slopes = 2 * a * roots + b
+    reach = FINE_SPAN_V * 2
+    chosen = roots[(slopes > 0) & (roots > levels.min() - reach) & (roots < levels.max() + reach)]
+    if chosen.size != 1:
+        raise WaveformError(f"no single lock point near {levels.min():.3f} to {levels.max():.3f} V")
+    vlock = float(chosen[0])
+    return vlock, float(2 * a * vlock + b)
+
+
 # DECKS
 
 # The held dynamic nodes of the detector and divider have no DC path while en is low, and the operating point
 # fails at ss_cold without a 1 TOhm shunt on every node.
 SHUNT = ".option rshunt=1e12"
+
+# The searches and the closed loop run at reltol=1e-3, against the configuration's 1e-4, and on the KLU solver,
+# which halves their time. Both were checked against a run of this bench at 1e-4 on Sparse (see the design notes).
+LOOSE = ".option reltol=1e-3 klu"
 
 def stimulus(vdd, ratio, band):
     bits = [(ratio >> i) & 1 for i in range(6)]
@@ -86,12 +153,25 @@ def stimulus(vdd, ratio, band):
     return lines
 
 
-def search_deck(header, netlist, vdd, ratio, band, vcontrol, stop):
-    """The VCO with its real loads and the divider, control held at vcontrol, started by en as in the loop."""
+def staircase(levels, dwell_ns):
+    """PWL source of control levels, each held for its dwell after a 1 ns ramp, and each level's measuring window."""
+    points, windows, t = [f"0 {levels[0]}"], [], 0.0
+    for k, (level, dwell) in enumerate(zip(levels, dwell_ns)):
+        if k:
+            points.append(f"{t + 1:.4g}n {level}")
+            t += 1
+        windows.append(((t + SETTLE_NS) * 1e-9, (t + dwell) * 1e-9))
+        t += dwell
+        points.append(f"{t:.4g}n {level}")
+    return "pwl(" + " ".join(points) + ")", windows, t * 1e-9
+
+
+def search_deck(header, netlist, vdd, ratio, band, control, stop, output):
+    """The VCO with its real loads and the divider, control driven by a staircase, started by en as in the loop."""
     return "\n".join([
-        "* VCO search", f".include {header}", f".include {netlist}", SHUNT, *stimulus(vdd, ratio, band),
+        "* VCO search", f".include {header}", f".include {netlist}", SHUNT, LOOSE, *stimulus(vdd, ratio, band),
         "vreflow ref 0 0",
-        f"vcontrol vctrl 0 {vcontrol}",
+        f"vcontrol vctrl 0 {control}",
         "xbias vdd vss ibias en ib_cp ib_vco budiv_bias",
         "xctrl vdd vss ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6"
         " word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 budiv_ctrl",
@@ -101,14 +181,37 @@ def search_deck(header, netlist, vdd, ratio, band, vcontrol, stop):
         "xpfd vdd vss ref frame en up upb dn dnb budiv_pfd",
         "xclkbuf vdd vss clk_vco en clk budiv_clkbuf",
         "cclk clk 0 50f", "cframe frame 0 20f",
-        ".save v(clk_vco) v(frame)",
-        ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop}", "wrdata search.txt v(clk_vco) v(frame)", ".endc", ".end", ""])
+        ".save v(clk_vco)",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6g}", f"wrdata {output} v(clk_vco)",
+        ".endc", ".end", ""])
+
+
+def pump_deck(header, netlist, vdd, band, vcontrol, output):
+    """The pump from the bias block, its output held at the lock point, first up and then dn held on."""
+    return "\n".join([
+        "* Pump current", f".include {header}", f".include {netlist}", SHUNT, *stimulus(vdd, 0, band),
+        "xbias vdd vss ibias en ib_cp ib_vco budiv_bias",
+        # the VCO converter's input diode stands in on ib_vco
+        "XMLV ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        f"vup upsrc 0 pwl(0 0 {PUMP_UP[0]}n 0 {PUMP_UP[0] + 0.1}n {{vdd}} {PUMP_UP[1]}n {{vdd}} {PUMP_UP[1] + 0.1}n 0)",
+        "rup upsrc up 50",
+        f"vupb upbsrc 0 pwl(0 {{vdd}} {PUMP_UP[0]}n {{vdd}} {PUMP_UP[0] + 0.1}n 0 {PUMP_UP[1]}n 0 {PUMP_UP[1] + 0.1}n {{vdd}})",
+        "rupb upbsrc upb 50",
+        f"vdn dnsrc 0 pwl(0 0 {PUMP_DN[0]}n 0 {PUMP_DN[0] + 0.1}n {{vdd}} {PUMP_DN[1]}n {{vdd}} {PUMP_DN[1] + 0.1}n 0)",
+        "rdn dnsrc dn 50",
+        f"vdnb dnbsrc 0 pwl(0 {{vdd}} {PUMP_DN[0]}n {{vdd}} {PUMP_DN[0] + 0.1}n 0 {PUMP_DN[1]}n 0 {PUMP_DN[1] + 0.1}n {{vdd}})",
+        "rdnb dnbsrc dnb 50",
+        f"vout vctrl 0 {vcontrol:.6f}",
+        "xcp vdd vss up upb dn dnb band en ib_cp vctrl budiv_cp",
+        ".save i(vout)",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.1n {PUMP_DN[1] + 1}n", f"wrdata {output} i(vout)",
+        ".endc", ".end", ""])
 
 
 def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, output="lock.txt"):
     reference_delay = first_edge - 50e-12
     return "\n".join([
-        "* Closed loop", f".include {header}", f".include {netlist}", f".include {pll}", SHUNT, *stimulus(vdd, ratio, band),
+        "* Closed loop", f".include {header}", f".include {netlist}", f".include {pll}", SHUNT, LOOSE, *stimulus(vdd, ratio, band),
         f"vrefsrc refsrc 0 pulse(0 {vdd} {reference_delay:.6g} 100p 100p {0.5 / REFERENCE_HZ - 100e-12:.6g} {1 / REFERENCE_HZ:.6g})",
         "rref refsrc ref 50",
         "xdut vdd vss ref ibias en band ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 clk frame budiv_pll",
@@ -132,40 +235,41 @@ def ngspice(folder, name, text):
         raise SystemExit(f"ngspice failed in {log}: {bad[:2] or done.returncode}")
 
 
-def run_search(folder, header, netlist, vdd, ratio, band, vcontrol):
-    """Frequency at a held control voltage and the first frame edge after enable."""
-    periods = 24
-    stop = 20e-9 + periods * 1.25 / (ratio * REFERENCE_HZ) + 2 * ratio / (ratio * REFERENCE_HZ) + 2e-9 * ratio
-    name = f"search_{vcontrol:.4f}".replace(".", "p")
-    ngspice(folder, name, search_deck(header, netlist, vdd, ratio, band, vcontrol, f"{stop:.4g}"))
-    time, (clock, frame) = read_wrdata(folder / "search.txt", ["v(clk_vco)", "v(frame)"])
-    edges = crossings(time, clock, vdd / 2, "rise")
-    frames = crossings(time, frame, vdd / 2, "rise")
-    if edges.size < periods or frames.size < 1:
-        raise SystemExit(f"VCO at {vcontrol:.3f} V gave {edges.size} edges and {frames.size} frame edges")
-    steady = edges[edges.size // 2:]
-    return (steady.size - 1) / (steady[-1] - steady[0]), frames[0]
-
-
-def find_lock_voltage(folder, header, netlist, vdd, ratio, band):
+def run_staircase(folder, name, header, netlist, vdd, ratio, band, levels, periods):
+    """VCO frequency at each control level of one run."""
     target = ratio * REFERENCE_HZ
-    points = {}
-    for vcontrol in (0.35, 0.55, 0.75):
-        points[vcontrol] = run_search(folder, header, netlist, vdd, ratio, band, vcontrol)[0]
-    for _ in range(4):
-        ordered = sorted(points)
-        below = [v for v in ordered if points[v] <= target]
-        above = [v for v in ordered if points[v] > target]
-        if not below or not above:
-            raise SystemExit(f"no control voltage in {ordered[0]}..{ordered[-1]} V gives {target / 1e6:.0f} MHz: "
-                             + ", ".join(f"{v:.3f} V {points[v] / 1e6:.1f} MHz" for v in ordered))
-        low, high = below[-1], above[0]
-        guess = low + (target - points[low]) * (high - low) / (points[high] - points[low])
-        if min(abs(guess - v) for v in points) < 2e-4:
-            break
-        points[guess] = run_search(folder, header, netlist, vdd, ratio, band, guess)[0]
-    ordered = sorted(points)
-    return float(np.interp(target, [points[v] for v in ordered], ordered))
+    dwell = [SETTLE_NS + periods / target * 1e9 for _ in levels]
+    dwell[0] += START_NS
+    control, windows, stop = staircase(levels, dwell)
+    ngspice(folder, name, search_deck(header, netlist, vdd, ratio, band, control, stop, f"{name}.txt"))
+    time, (clock,) = read_wrdata(folder / f"{name}.txt", ["v(clk_vco)"])
+    return step_frequencies(crossings(time, clock, vdd / 2, "rise"), windows)
+
+
+def find_lock_point(folder, header, netlist, vdd, ratio, band):
+    """Locked control voltage and Kvco there, from a coarse staircase and a fine one around its guess."""
+    target = ratio * REFERENCE_HZ
+    coarse = run_staircase(folder, "search_coarse", header, netlist, vdd, ratio, band, COARSE_LEVELS, COARSE_PERIODS)
+    print("coarse staircase: " + ", ".join(f"{v:.2f} V {f / 1e6:.1f} MHz" for v, f in zip(COARSE_LEVELS, coarse)))
+    try:
+        guess = bracket(COARSE_LEVELS, coarse, target)
+    except WaveformError as error:
+        raise SystemExit(f"lock point search: {error}")
+    levels = (guess - FINE_SPAN_V, guess, guess + FINE_SPAN_V)
+    fine = run_staircase(folder, "search_fine", header, netlist, vdd, ratio, band, levels, FINE_PERIODS)
+    try:
+        return lock_point(levels, fine, target)
+    except WaveformError as error:
+        raise SystemExit(f"lock point search: {error}")
+
+
+def pump_current(folder, header, netlist, vdd, band, vcontrol):
+    """Up and down currents of the pump with its output at vcontrol."""
+    ngspice(folder, "pump", pump_deck(header, netlist, vdd, band, vcontrol, "pump.txt"))
+    time, (current,) = read_wrdata(folder / "pump.txt", ["i(vout)"])
+    up = window_mean(time, current, (PUMP_UP[1] - PUMP_AVERAGE_NS) * 1e-9, PUMP_UP[1] * 1e-9)
+    down = -window_mean(time, current, (PUMP_DN[1] - PUMP_AVERAGE_NS) * 1e-9, PUMP_DN[1] * 1e-9)
+    return up, down
 
 
 def main():
@@ -175,9 +279,13 @@ def main():
     ratio, band = int(float(os.environ["SIGNOFF_RATIO"])), int(float(os.environ["SIGNOFF_BAND"]))
     pll = Path(__file__).resolve().parent.parent / "spice" / "budiv_pll.spice"
 
-    # LOCKED CONTROL VOLTAGE
-    vlock = find_lock_voltage(folder, header, netlist, vdd, ratio, band)
+    # LOCK POINT
+    vlock, kvco = find_lock_point(folder, header, netlist, vdd, ratio, band)
     vstart = vlock + START_OFFSET_V
+    up, down = pump_current(folder, header, netlist, vdd, band, vlock)
+    print(f"kvco_ghz_v = {kvco / 1e9:.4f}")
+    print(f"icp_up_ua = {up * 1e6:.3f}")
+    print(f"icp_dn_ua = {down * 1e6:.3f}")
 
     # FIRST FRAME EDGE
     # A short run of the closed loop itself with ref held low gives the first frame edge exactly, since the

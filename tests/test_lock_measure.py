@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from budiv.lock import average_power, locked_slice, ripple, settle_cycles, window_periods
+from budiv.lock import (average_power, bracket, lock_point, locked_slice, ripple, settle_cycles, step_frequencies,
+                        window_mean, window_periods)
 from budiv.waveform import WaveformError
 
 REFERENCE = 40e-9
@@ -78,3 +79,62 @@ def test_ripple_in_the_locked_window_only():
 def test_empty_window_fails():
     with pytest.raises(WaveformError):
         ripple(np.zeros(4), np.zeros(4, bool))
+
+
+# LOCK POINT SEARCH
+
+def test_step_frequencies_of_two_known_clocks():
+    first = np.arange(0, 100e-9, 1 / 300e6)
+    second = 100e-9 + np.arange(0, 100e-9, 1 / 400e6)
+    edges = np.concatenate([first, second])
+    found = step_frequencies(edges, [(5e-9, 95e-9), (105e-9, 195e-9)])
+    assert found == pytest.approx([300e6, 400e6], rel=1e-9)
+
+
+def test_step_with_too_few_edges_fails():
+    with pytest.raises(WaveformError):
+        step_frequencies(np.array([1e-9, 2e-9, 3e-9]), [(0, 10e-9)])
+
+
+def test_bracket_interpolates_in_either_order():
+    levels, frequencies = [0.3, 0.5, 0.7], [200e6, 300e6, 500e6]
+    assert bracket(levels, frequencies, 400e6) == pytest.approx(0.6)
+    assert bracket(levels[::-1], frequencies[::-1], 250e6) == pytest.approx(0.4)
+
+
+def test_bracket_fails_outside_the_range_or_on_a_falling_curve():
+    with pytest.raises(WaveformError):
+        bracket([0.3, 0.5, 0.7], [200e6, 300e6, 500e6], 600e6)
+    with pytest.raises(WaveformError):
+        bracket([0.3, 0.5, 0.7], [200e6, 300e6, 250e6], 260e6)
+
+
+def curve(v):
+    """A compressive VCO curve, 300 MHz at 0.45 V with 0.6 GHz/V there."""
+    return 300e6 + 0.6e9 * (v - 0.45) - 0.5e9 * (v - 0.45) ** 2
+
+
+def test_lock_point_of_a_known_parabola():
+    levels = np.array([0.43, 0.45, 0.47]) + 0.004
+    vlock, slope = lock_point(levels, curve(levels), 300e6)
+    assert vlock == pytest.approx(0.45, abs=1e-9)
+    assert slope == pytest.approx(0.6e9, rel=1e-6)
+    reverse = lock_point(levels[::-1], curve(levels[::-1]), 300e6)
+    assert reverse == pytest.approx((vlock, slope), rel=1e-9)
+
+
+def test_lock_point_far_from_its_levels_fails():
+    levels = np.array([0.60, 0.62, 0.64])
+    with pytest.raises(WaveformError):
+        lock_point(levels, curve(levels), 300e6)
+    with pytest.raises(WaveformError):
+        lock_point(levels[:2], curve(levels[:2]), 300e6)
+
+
+def test_window_mean_of_a_step():
+    time = np.linspace(0, 400e-9, 4001)
+    current = np.where(time < 300e-9, 12e-6, -24e-6)
+    assert window_mean(time, current, 250e-9, 295e-9) == pytest.approx(12e-6, rel=1e-3)
+    assert window_mean(time, current, 305e-9, 400e-9) == pytest.approx(-24e-6, rel=1e-3)
+    with pytest.raises(WaveformError):
+        window_mean(time, current, 500e-9, 600e-9)
