@@ -34,10 +34,10 @@ signoff: ctrl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RATIO SWEEP
-SWEEP_CORNER ?= tt
+SWEEP_CORNERS ?= tt ss_cold
 
 sweep: ctrl
-	scripts/ratio_sweep.sh $(SWEEP_CORNER)
+	@status=0; for corner in $(SWEEP_CORNERS); do scripts/ratio_sweep.sh $$corner || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec

@@ -216,7 +216,8 @@ def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, 
         "rref refsrc ref 50",
         "xdut vdd vss ref ibias en band ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 clk frame budiv_pll",
         "cclk clk 0 50f", "cframe frame 0 20f",
-        f".ic v(xdut.vctrl)={vstart:.6f} v(xdut.xlf.vz)={vstart:.6f}",
+        # with no start voltage the loop starts from the preset that en low leaves on the filter
+        *([f".ic v(xdut.vctrl)={vstart:.6f} v(xdut.xlf.vz)={vstart:.6f}"] if vstart is not None else []),
         ".save v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop}",
         f"wrdata {output} v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)", ".endc", ".end", ""])

@@ -3,6 +3,7 @@ import pytest
 
 from budiv.lock import (average_power, bracket, lock_point, locked_slice, ripple, settle_cycles, step_frequencies,
                         window_mean, window_periods)
+from budiv.enable import peak_frequency
 from budiv.waveform import WaveformError
 
 REFERENCE = 40e-9
@@ -138,3 +139,21 @@ def test_window_mean_of_a_step():
     assert window_mean(time, current, 305e-9, 400e-9) == pytest.approx(-24e-6, rel=1e-3)
     with pytest.raises(WaveformError):
         window_mean(time, current, 500e-9, 600e-9)
+
+
+# FROM ENABLE
+
+def test_peak_frequency_finds_the_fastest_run():
+    slow = np.arange(0, 100e-9, 1 / 400e6)
+    fast = slow[-1] + np.arange(1, 41) / 900e6
+    late = fast[-1] + np.arange(1, 41) / 500e6
+    edges = np.concatenate([slow, fast, late])
+    assert peak_frequency(edges) == pytest.approx(900e6, rel=1e-9)
+    assert peak_frequency(edges[::-1][::-1]) == pytest.approx(900e6, rel=1e-9)
+    early = np.concatenate([np.arange(0, 40) / 900e6, 40 / 900e6 + np.arange(1, 200) / 400e6])
+    assert peak_frequency(early) == pytest.approx(900e6, rel=1e-9)
+
+
+def test_peak_frequency_needs_edges():
+    with pytest.raises(ValueError):
+        peak_frequency(np.arange(5) * 1e-9)
