@@ -38,26 +38,33 @@ iib5 vdd ibias5 dc 20u
 xbias5 vdd 0 ibias5 en ib_cp5 ib_vco5 budiv_bias
 XMLV5 ib_vco5 ib_vco5 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* DETECTOR AND PUMP WITH ALIGNED EDGES
-* ref and fb share one 25 MHz edge, so only the reset pulse drives the pump
+* DETECTORS AND PUMPS WITH ALIGNED EDGES
+* ref and fb share one 25 MHz edge, so only the reset pulse drives the pumps, one at each end of the range
 vclk clk0 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rref clk0 ref 50
 rfb clk0 fb 50
-* the detector is enabled at 10 ns, so its dynamic nodes are held by reset in the DC sweeps
-vena ena0 0 pwl(0 0 10n 0 10.1n {vdd})
+* The detectors stay in reset for the first microsecond, so every balancer settles before the first
+* pulse and no figure depends on where the operating point left it.
+vena ena0 0 pwl(0 0 990n 0 990.1n {vdd})
 rena ena0 ena 50
 xpfd vdd 0 ref fb ena upa upba dna dnba budiv_pfd
-vouta outa 0 0.5
+vouta outa 0 0.3
 xcpa vdd 0 upa upba dna dnba band en ib_cp2 outa budiv_cp
 iib2 vdd ibias2 dc 20u
 xbias2 vdd 0 ibias2 en ib_cp2 ib_vco2 budiv_bias
 XMLV2 ib_vco2 ib_vco2 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpfdh vdd 0 ref fb ena uph upbh dnh dnbh budiv_pfd
+vouth outh 0 0.75
+xcph vdd 0 uph upbh dnh dnbh band en ib_cp6 outh budiv_cp
+iib6 vdd ibias6 dc 20u
+xbias6 vdd 0 ibias6 en ib_cp6 ib_vco6 budiv_bias
+XMLV6 ib_vco6 ib_vco6 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * UP TURN-ON
 * a 2 ns up pulse with dn held off, to set against the reset pulse
-vupt upt0 0 pulse(0 {vdd} 200n 100p 100p 2n 40n)
+vupt upt0 0 pulse(0 {vdd} 1100n 100p 100p 2n 1u)
 rupt upt0 upt 50
-vupbt upbt0 0 pulse({vdd} 0 200n 100p 100p 2n 40n)
+vupbt upbt0 0 pulse({vdd} 0 1100n 100p 100p 2n 1u)
 rupbt upbt0 upbt 50
 voutt outt 0 0.5
 xcpt vdd 0 upt upbt 0 vdd band en ib_cp4 outt budiv_cp
@@ -77,7 +84,8 @@ XMLB ib_cp3 ib_cp3 0 0 sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 couto outo 0 1p
 
 .control
-save i(vmeas) i(vleak) i(vouta) i(voutt) v(upa) v(dna) v(upo) v(dno) v(upt) v(vdd)
+set num_threads=1
+save i(vmeas) i(vleak) i(vouta) i(vouth) i(voutt) v(upa) v(dna) v(upo) v(dno) v(upt) v(vdd) v(xcpa.vbal) v(xcph.vbal)
 
 * MISMATCH, UP
 dc vout 0.3 0.75 0.01
@@ -107,28 +115,61 @@ let idn_ua = idn[20]*1e6
 print mismatch_pct iup_ua idn_ua
 
 * ALIGNED EDGES
-tran 5p 245n 120n
+* The last full cycle is measured, from the reference edge at 1085 ns. Every measure below that
+* finds no edge leaves its vector undefined, so the print fails and the run fails with it.
+tran 50p 1130n 1000n
 let half = v(vdd)[0]/2
-meas tran qnet integ i(vouta) from=200n to=240n
-meas tran up_rise when v(upa)=$&half rise=1 from=200n
-meas tran up_fall when v(upa)=$&half fall=1 from=200n
-meas tran dn_rise when v(dna)=$&half rise=1 from=200n
-meas tran dn_fall when v(dna)=$&half fall=1 from=200n
-let qnet_fc = qnet*1e15
+meas tran up_rise when v(upa)=$&half rise=1 from=1080n
+meas tran up_fall when v(upa)=$&half fall=1 from=1080n
+meas tran dn_rise when v(dna)=$&half rise=1 from=1080n
+meas tran dn_fall when v(dna)=$&half fall=1 from=1080n
 let reset_ps = (min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12
-print qnet_fc reset_ps
+print reset_ps
+
+* NET CHARGE
+* over one cycle at each end of the range, and the larger of the two with its sign
+meas tran qlow integ i(vouta) from=1083n to=1123n
+meas tran qhigh integ i(vouth) from=1083n to=1123n
+let qnet_low_fc = qlow*1e15
+let qnet_high_fc = qhigh*1e15
+let qnet_fc = qnet_low_fc
+if abs(qnet_high_fc) > abs(qnet_low_fc)
+  let qnet_fc = qnet_high_fc
+end
+print qnet_low_fc qnet_high_fc qnet_fc
+
+* IDLE CURRENT
+* mean current into vctrl from 10 to 38 ns after the pulse, at each end of the range, and the larger with its sign
+meas tran ilow avg i(vouta) from=1095n to=1123n
+meas tran ihigh avg i(vouth) from=1095n to=1123n
+let idle_low_na = ilow*1e9
+let idle_high_na = ihigh*1e9
+let idle_na = idle_low_na
+if abs(idle_high_na) > abs(idle_low_na)
+  let idle_na = idle_high_na
+end
+print idle_low_na idle_high_na idle_na
+
+* SETTLING
+* drift of each balancer's output over the measured cycle
+meas tran vbal_low_a find v(xcpa.vbal) at=1083n
+meas tran vbal_low_b find v(xcpa.vbal) at=1123n
+meas tran vbal_high_a find v(xcph.vbal) at=1083n
+meas tran vbal_high_b find v(xcph.vbal) at=1123n
+let settle_mv = max(abs(vbal_low_b-vbal_low_a),abs(vbal_high_b-vbal_high_a))*1e3
+print settle_mv
 
 * UP TURN-ON
 * from the up gate's half level to 90% of the held up current at 0.5 V
 let on_level = 0.9*dc2.iup_mid
-meas tran upt_rise when v(upt)=$&half rise=1 from=200n
-meas tran upt_on when i(voutt)=$&on_level rise=1 from=200n
+meas tran upt_rise when v(upt)=$&half rise=1 from=1090n
+meas tran upt_on when i(voutt)=$&on_level rise=1 from=1090n
 let up_on_ps = (upt_on-upt_rise)*1e12
 print up_on_ps
 
 * DISABLED
-meas tran upo_max max v(upo) from=120n to=245n
-meas tran dno_max max v(dno) from=120n to=245n
+meas tran upo_max max v(upo) from=1000n to=1130n
+meas tran dno_max max v(dno) from=1000n to=1130n
 let pfd_off_mv = max(upo_max,dno_max)*1e3
 print pfd_off_mv
 .endc

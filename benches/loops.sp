@@ -77,7 +77,7 @@ let dc_phase_deg = t_deg[0]
 print dc_gain_db dc_phase_deg
 
 * PHASE MARGIN
-* A loop that is positive feedback at DC gets no margin, so its row fails as unmeasured
+* A loop that is positive feedback at DC has no margin, and prints zero so that its row fails
 if real(t[0]) > 0
   meas ac ugf_balancer when t_db=0 fall=1
   meas ac phase_at_ugf find t_deg at=ugf_balancer
@@ -87,6 +87,8 @@ if real(t[0]) > 0
   print pm_balancer_deg ugf_balancer_mhz pm_deg
 else
   echo "balancer loop is positive feedback at DC"
+  let pm_deg = 0
+  print pm_deg
 end
 .endc
 
