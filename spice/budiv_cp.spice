@@ -14,7 +14,8 @@ XMIE1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMIE2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BIAS DIODE
-* ib_cp always runs in the same two units, so a sink mirrors it at the same gate voltage in both bands
+* ib_cp always runs in the same two units, so a sink mirrors it at the same gate voltage in both bands.
+* Every NMOS on ib_cp is 8 um long, for matching and so the sinks keep a low overdrive at 0.3 V.
 XMBD1 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMBD2 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMBOFF ib_cp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -30,28 +31,33 @@ XMBN ib_band bandb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * never falls to vss, where the long sinks' channel charge would be pulled out of vctrl at every pulse.
 * Switches are wide enough to drop under 20 mV, so the sinks stay near saturation at 0.3 V.
 XMSD out dn sd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The dump device is narrow, so sd idles near the middle of the range
 XMSE vdd dnb sd vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Long sinks at a moderate overdrive, for matching against the replica
+* 12 uA per sink, about 2.2 times a diode unit
 XMDN sd ib_cp vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
 XMDNB sd ib_band vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
 * Half-size dummy takes back the switch's channel charge from out
 XMDD out dnb out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * UP MIRROR
-* The mirror runs at its full current all the time, so its gate never moves and the up current is there as soon as it is steered
+* The mirror runs at its full current all the time, so its gate never moves and the up current is there as soon as it is steered.
+* 12 um2 PMOS hold the mirror's part of the sample mismatch near 0.7% rms, and at 1.5 um they still saturate at 0.75 V and 1.08 V.
 XMP1 pg pg vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP2 d pg vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* About 9 of the 12 uA
 XMREF pg ib_cp vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
 XMREFB pg ib_band vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
 
 * UP TRIM
-* About a quarter of the up current comes from a static PMOS set by the balancer
+* About a quarter of the up current comes from a static PMOS set by the balancer, wide enough
+* that vbal stays near 0.4 V when it has to carry the most, at ss in the high band
 XMTP d vbal vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * UP STEERING
 * The source goes to out only while up is high and to vss otherwise, so no current reaches vctrl between pulses.
 * Both PMOS see d at one threshold above vss at the low end of the range, where they act as cascodes.
 XMSA d upb out vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* The dump device is narrow, so d idles near the middle of the range
 XMSB d up vss vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * REPLICA
@@ -69,6 +75,7 @@ XMDNRB sdr ib_band vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=4
 * COMPENSATION
 * The trim PMOS is the balancer's second stage, so a Miller capacitor across it splits the poles of vbal and x.
 * It sits on this side of vbal, so that the loops bench breaks every path of the loop at one point.
+* 2 pF holds the unity-gain frequency near 1 to 4 MHz, and 52 kOhm in series moves the capacitor's zero into the left half-plane
 XCC vbal cz cap_cmim w=36.5u l=36.5u
 XRZ cz x vss rppd w=0.5u l=100u b=0
 
@@ -88,21 +95,21 @@ XMPS2 ps enb pmid vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 * WIRE LOADS
 XCW1 out vss cparasitic c=5f
 XCW2 pg vss cparasitic c=2f
-XCW4 sd vss cparasitic c=1f
-XCW5 x vss cparasitic c=2f
-XCW6 pgr vss cparasitic c=2f
-XCW7 ib_cp vss cparasitic c=3f
-XCW8 bandb vss cparasitic c=1f
-XCW9 enb vss cparasitic c=1f
-XCW10 pmid vss cparasitic c=1f
-XCW12 sdr vss cparasitic c=1f
-XCW13 ib_band vss cparasitic c=2f
-XCW14 ptop vss cparasitic c=1f
-XCW15 ps vss cparasitic c=1f
-XCW16 d vss cparasitic c=2f
-XCW17 dr vss cparasitic c=1f
-XCW18 vbal vss cparasitic c=2f
-XCW19 cz vss cparasitic c=1f
+XCW3 sd vss cparasitic c=1f
+XCW4 x vss cparasitic c=2f
+XCW5 pgr vss cparasitic c=2f
+XCW6 ib_cp vss cparasitic c=3f
+XCW7 bandb vss cparasitic c=1f
+XCW8 enb vss cparasitic c=1f
+XCW9 pmid vss cparasitic c=1f
+XCW10 sdr vss cparasitic c=1f
+XCW11 ib_band vss cparasitic c=2f
+XCW12 ptop vss cparasitic c=1f
+XCW13 ps vss cparasitic c=1f
+XCW14 d vss cparasitic c=2f
+XCW15 dr vss cparasitic c=1f
+XCW16 vbal vss cparasitic c=2f
+XCW17 cz vss cparasitic c=1f
 .ends budiv_cp_core
 
 .subckt budiv_cp_bal vdd vss ib_cp x out vbal
@@ -142,13 +149,13 @@ XMNOA vbal nm vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMNOB vbal pl vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-XCW2 pb vss cparasitic c=1f
-XCW3 tn vss cparasitic c=1f
-XCW4 tp vss cparasitic c=1f
-XCW5 nl vss cparasitic c=1f
-XCW6 pl vss cparasitic c=1f
-XCW7 na vss cparasitic c=1f
-XCW8 pa vss cparasitic c=1f
-XCW9 nm vss cparasitic c=1f
-XCW10 pm vss cparasitic c=1f
+XCW1 pb vss cparasitic c=1f
+XCW2 tn vss cparasitic c=1f
+XCW3 tp vss cparasitic c=1f
+XCW4 nl vss cparasitic c=1f
+XCW5 pl vss cparasitic c=1f
+XCW6 na vss cparasitic c=1f
+XCW7 pa vss cparasitic c=1f
+XCW8 nm vss cparasitic c=1f
+XCW9 pm vss cparasitic c=1f
 .ends budiv_cp_bal
