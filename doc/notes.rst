@@ -205,3 +205,27 @@ High band at ss_cold does not start
   the design review in which the VCO outruns the divider. It stays open until
   the divider is faster at ss_cold or the ceiling follows the divider's
   maximum.
+
+Lock bench
+----------
+
+Search for the lock point
+  The search for the locked control voltage took six VCO runs of 124 to
+  224 ns each, 10 to 15 minutes of the bench. It now takes two runs of the
+  VCO with its real loads and a staircase on the control: five coarse levels
+  from 0.25 to 0.85 V, then three levels 20 mV apart around the coarse guess.
+  A parabola through the fine levels gives the lock point and Kvco there. At
+  tt, N=12 it found 0.46543 V against the six-run search's 0.46539 V, and the
+  whole search and the pump run now take 2.7 minutes (lock bench, tt,
+  schematic, first-cut circuits).
+
+Simulator options of the closed loop
+  A 500 ns slice of the closed loop at N=12 took 277 s at reltol=1e-4 on
+  Sparse, 168 s at 1e-3 and 141 s at 1e-3 on KLU, with frame edges within
+  20 ps of the tight run after 500 ns. The lock bench's own decks now run at
+  1e-3 on KLU. Against the tight run of the whole bench at tt, N=12 (the
+  six-run search, 1e-4, Sparse), settle_cycles stayed at 32 and power_mw
+  moved from 0.2691 to 0.2694 mW, and the bench took 13.4 minutes against
+  about 35 (both runs with other simulations sharing the machine, first-cut
+  circuits). KLU is not used for any deck with a noise analysis, which it
+  cannot run.
