@@ -40,7 +40,7 @@ save v(clk_vco) v(clk) v(bandsrc) v(vdd) i(vsupvco) i(vsupbuf)
 * Vectors die with their plot at every reset, so results are kept in shell variables between runs.
 
 * FIRST POINT
-* 8 periods from the third rising edge after 15 ns, once the bias block has settled from en
+* 8 periods from the third rising edge after 50 ns, once the bias block and the converter's reference have settled from en
 * 220 ns because the ring starts late at ss_cold, where the floor current alone runs it
 alterparam vc = 0.3
 reset
@@ -50,8 +50,8 @@ meas tran vband find v(bandsrc) at=5n
 let vhalf = vsup / 2
 set vsup = "$&vsup"
 set vhalf = "$&vhalf"
-meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
 let freq = 8 / (tb - ta)
 set f_bottom = "$&freq"
 
@@ -65,11 +65,11 @@ end
 * TOP OF THE CONTROL RANGE
 alterparam vc = 0.75
 reset
-tran 2p 70n 0 10p
-meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+tran 2p 110n 0 10p
+meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
 * duty on the pin clock, mean of 8 high times
-meas tran tca when v(clk)=$vhalf rise=3 td=15n
+meas tran tca when v(clk)=$vhalf rise=3 td=50n
 meas tran tcf when v(clk)=$vhalf fall=8 td=tca
 let freq = 8 / (tb - ta)
 let duty = ((tcf - tca) * freq - 7) * 100
@@ -79,9 +79,9 @@ set duty = "$&duty"
 * FULL CONTROL
 alterparam vc = $vsup
 reset
-tran 2p 50n 0 10p
-meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+tran 2p 100n 0 10p
+meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
 let freq = 8 / (tb - ta)
 set f_ceiling = "$&freq"
 
@@ -108,8 +108,8 @@ repeat 4
   alterparam vc = $vnew
   reset
   tran 2p 220n 0 10p
-  meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-  meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+  meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+  meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
   meas tran ivco avg i(vsupvco) from=ta to=tb
   meas tran ibuf avg i(vsupbuf) from=ta to=tb
   let freq = 8 / (tb - ta)
@@ -127,17 +127,17 @@ set vlow = "$&vlow"
 alterparam vc = $vlow
 reset
 tran 2p 220n 0 10p
-meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
 let freq = 8 / (tb - ta)
 set flow = "$&freq"
 let vhigh = $v1 + 0.025
 set vhigh = "$&vhigh"
 alterparam vc = $vhigh
 reset
-tran 2p 70n 0 10p
-meas tran ta when v(clk_vco)=$vhalf rise=3 td=15n
-meas tran tb when v(clk_vco)=$vhalf rise=11 td=15n
+tran 2p 110n 0 10p
+meas tran ta when v(clk_vco)=$vhalf rise=3 td=50n
+meas tran tb when v(clk_vco)=$vhalf rise=11 td=50n
 let freq = 8 / (tb - ta)
 
 * FIGURES
