@@ -19,8 +19,8 @@ STEP = "40p"
 # Control levels of the coarse staircase, wider than the 0.3 to 0.75 V range so a corner's lock point is inside
 COARSE_LEVELS = (0.25, 0.40, 0.55, 0.70, 0.85)
 FINE_SPAN_V = 0.02
-# the ring starts from its hold state, which takes up to 40 ns at ss_cold
-START_NS = 40.0
+# the VCO converter's reference settles about 40 ns after en, and the ring starts 45 to 55 ns after it
+START_NS = 70.0
 SETTLE_NS = 8.0
 COARSE_PERIODS = 12
 FINE_PERIODS = 24
