@@ -24,9 +24,10 @@ START_NS = 70.0
 SETTLE_NS = 8.0
 COARSE_PERIODS = 12
 FINE_PERIODS = 24
-# the balancer settles from enable within the first 200 ns, then up and then dn are held on for 100 ns each
-PUMP_UP = (200, 300)
-PUMP_DN = (300, 400)
+# The two-stage balancer takes about 1 us from enable to settle, so up and then dn are held on for 100 ns
+# each after that.
+PUMP_UP = (1000, 1100)
+PUMP_DN = (1100, 1200)
 PUMP_AVERAGE_NS = 50
 
 

@@ -100,6 +100,56 @@ Divider bench silent on a wrong count
   printed no figure. The deck now counts the frame edges that exist first and
   measures only those, and prints a wrong period as ratio_error.
 
+Retimed match (third to eighth attempts)
+  We rebuilt the match as the revised plan asks. The compare word became
+  the count one whole input period before its firing edge
+  (word[6:1] = word / 2 - 1), a latch open while the clock is high armed
+  falling-edge matches and froze the first flop, a second latch open while
+  the clock is low carried a rising-edge arm across the falling edge, and
+  the rising-edge arm held the falling-edge latch clear until the next
+  falling edge. Six variants were tried, and none is in the macro.
+
+  - A full-level ripple of negative-edge flops counted N=9 at tt, but gave
+    no frame edge at ss_cold. Each flop took 180 to 300 ps there, so the
+    ripple and compare took about 1.1 ns and a passing state was still
+    present at the capture.
+  - Positive-edge flops clocked by the complement of the bit below needed a
+    node shunt for the operating point at ss_cold and then counted 13 at
+    N=9.
+  - One-gate carries from the flops' internal nodes, with bit 1 clocked by
+    the level of bit 0 so that each carry lasts a whole period, counted N=9
+    at tt. At ss_cold the carries still took 170 to 290 ps each, the
+    ripple from 15 to 16 took about 1.17 ns, and the compare from the last
+    bit to the match about 370 ps.
+  - Wider compare gates left the falling-edge decode arriving at the
+    capture edge at ss_cold, and at ss_hot the first flop's freeze fell
+    after the falling edge (N=9 counted 6 with 18% duty).
+  - All upper bits on positive edges with carry inverters gave ratio errors
+    of 1.83 at ss_cold and -3 at ss_hot at N=9.
+  - Driving the first flop's freeze from one NOR gave -3.8 and -3.0 at the
+    slow corners, and broke N=3, 10 and 63 at tt and N=3, 9 and 10 at
+    ff_cold, for a cause not found.
+
+  Every figure is from the divider bench on the schematic
+  (``signoff sim signoff/budiv.toml divider --corner C --schematic
+  --samples 0 --at ratio=R``). The cause common to all is that a TSPC
+  carry stage with its real loads takes 170 to 290 ps at ss_cold, against
+  the plan's budget of about one fanout-of-4 inverter (71 ps), and the
+  compare about 370 ps. A pure ripple counter cannot reach 850 MHz at
+  ss_cold unless its carries get about twice as fast and the compare is
+  restructured, for example by a synchronous low bit pair or by decoding
+  the upper bits a whole period earlier still. The first cut stays in the
+  macro, and divider_count, divider_duty and divider_duty_samples stay in
+  ``signoff/pending``.
+
+Divider maximum bench
+  A bench that bisects the input frequency from 500 to 1500 MHz over five
+  dividers at N=2, 3, 32, 33 and 63 in one deck took about 10 minutes for
+  its first point at one corner, against a budget of 10 minutes for the
+  whole bench, and it timed the first frame period after enable, which the
+  first-cut divider does not hold steady. It is not in the project. The
+  divider's maximum stays a pending row.
+
 Pump
 ----
 
@@ -132,6 +182,58 @@ Balancer phase margin at the fast corners
   After that fix the margin was 37 to 38 degrees at ff, because the vbal pole
   sat near 20 MHz. The capacitor on x was raised from 30 by 30 um to 45 by
   45 um, and the least margin is now 56.9 degrees (loops bench, CI run).
+
+Keep current that can neither settle nor match
+  With 1 uA of keep current the up mirror still sourced 274 nA 8 ns after
+  an up pulse, while its gate settled back through the keep current (tt,
+  0.5 V, a scratch transient of the pump). For the tail to settle before
+  the idle window the keep current must be above about 1 uA, and for the
+  cancel sink's mismatch to stay under 20 nA below about 0.1 uA. The pump
+  now runs both currents all the time and steers them. A PMOS pair sends
+  the up current to vctrl while up is high and to vss otherwise, and NMOS
+  steering does the same for the sink, so no keep current reaches vctrl.
+  The idle current is now 0.01 to 0.2 nA at every corner but ff_hot, where
+  junction and off-state leakage gives -6.6 nA (cp bench, schematic).
+
+Static reference leg
+  The gate-switched reference leg overshot to 15.4 uA against 12 uA at
+  each pulse (scratch transient, tt). The reference is now static, and the
+  up switch steers the output instead of switching the reference leg.
+
+Balancer gain (second attempt)
+  Without the diode on vbal the balancer reached 45 to 57 dB, but x became
+  a second low-frequency pole and the margin fell to 1 to 45 degrees. The
+  trim moved to a PMOS on the up output, an inverting second stage that
+  takes Miller compensation. With 0.94 pF and 10 kOhm the margin was -43
+  to 61 degrees, from a right-half-plane zero near 7 MHz and a trim device
+  nearly cut off at ff_hot. It now has 2 pF with 52 kOhm, and the fixed
+  share of the up current is about 75%, so the trim always conducts.
+
+Gain collapse at 0.3 V at the hot corners
+  DC gain was 31.9 dB at ss_hot and 36.6 dB at ff_hot at 0.3 V, because the
+  6 um by 8 um sinks entered triode at 0.28 V and the gain from vbal to x
+  fell to 5 dB (loops bench). Every NMOS on ib_cp now has four times the
+  W/L, and the least gain is 45.8 dB (ss_hot, band 1, 0.75 V).
+
+Band current not doubling
+  The band switch on the bias diode gave a ratio of 1.874, because the
+  diode's gate voltage moved between bands. Every current-setting sink now
+  has a twin on its own band-switched bias, and the ratio is 1.994 (12.09
+  and 24.11 uA at tt).
+
+Channel charge of the long sinks
+  The sink's source node fell to vss between pulses, so the channel charge
+  of the long sinks came out of vctrl at each pulse, -80 fC at 0.75 V
+  (scratch transient, tt). The dn steering keeps that node up, and the
+  charge is -5 fC there.
+
+Net charge with aligned edges (open)
+  With up and dn aligned, the pump still delivers +13 to +28 fC at 0.3 V
+  and about 0 fC at 0.75 V (cp bench, ``qnet_fc``, every corner). The
+  steered nodes idle near 0.55 to 0.7 V and share their charge with vctrl
+  when a pulse starts. In lock this is about 1.7 ns of static phase offset
+  at 0.3 V and a spike on C2 each cycle. A dump node held at vctrl's level
+  by a buffer would remove it, and has not been tried.
 
 VCO
 ---
@@ -183,6 +285,46 @@ Converter that tracks the ring (third attempt)
   only near 0.75 V at ss_cold, and a single 28.8 um PMOS finger gave less
   current than a 7.2 um one, so wide devices are split into repeated
   instances.
+
+Converter with a threshold-referenced full scale (fourth attempt)
+  The first cut's reference, vdd - Vsg less 10 uA across about 40 kOhm,
+  falls to near 0 V at ss_cold, so its pair is fully steered there. The
+  new converter takes its full-scale current from two stacked diodes, a
+  follower and rppd, splits the control into two rppd-degenerated NMOS
+  pairs centred on a rppd divider of vdd, adds a steeper pair for the high
+  band, and builds every mirror of equal fingers. It meets every locked
+  vco row at tt, ss_hot, ss_cold and ff_hot but the low-band bottom at
+  ff_hot (256 MHz against 250), and the low band's Kvco window at all four
+  (0.51 to 0.85 GHz/V). The high band misses its window (2.03 GHz/V at tt,
+  2.48 at ff_hot and 0.43 at ss_hot at 800 MHz), its 840 MHz margin at the
+  slow corners (818 and 808 MHz), and duty reaches 60.3% at ff_hot (vco
+  bench, schematic, ``signoff sim signoff/budiv.toml vco --corner C
+  --schematic --samples 0 --at band=B``). It replaces the first cut,
+  because it closes the slow corners' band rows and the low band's Kvco.
+
+Ring not current-limited at ss_cold
+  Characterisation decks with an ideal current on the starving diode, kept
+  outside the project, showed that for the same starving current a ring
+  with 2 um by 1 um switches runs at 0.70 to 0.73 of its typical speed at
+  ss_cold at every current, 0.84 to 0.93 at ss_hot and 1.16 to 1.27 at
+  ff_hot. A mirrored 100 uA reaches only 62% of its current in the
+  starving NMOS at ss_cold, whose drain stays under 0.1 V because the
+  switch limits. df/dI at 800 MHz is 5.1 MHz/uA at ss_cold against 11.7 at
+  ff_hot, so with the rppd corner on top Kvco spans about 2.8 times, wider
+  than the high band's window of 2.3. Wider switches only moved that ratio
+  to 1.95 to 2.66, at 1.6 to 2.5 times the current, and wider or longer
+  starving devices made it worse. A five-stage single-ended ring in this
+  kit does not stay current-limited near 1 GHz at 1.08 V and -40 C, which
+  is the assumption behind the plan's high-band window.
+
+Mirror ratios moving with the corner
+  An 8 um to 4.8 um mirror gave 0.47 to 0.53 of its input instead of 0.6
+  over the corners. Mirrors of equal fingers fixed it.
+
+Later start
+  The new converter's reference settles about 40 ns after en, so the ring
+  starts 45 to 55 ns after en where the first cut started in about 25 ns.
+  The vco bench and the lock bench's search now wait for it.
 
 Whole macro
 -----------
