@@ -2,6 +2,10 @@ budiv charge pump bench
 
 * band comes from the row, so the deck sets no default that would override it
 
+* The crossed pair of a faulty balancer has no stable operating point at ss_cold, and a 1 TOhm shunt on every
+* node lets ngspice find one. It adds 1 pA per volt, under a percent of every leakage figure but ss_cold's.
+.option rshunt=1e12
+
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
 iib vdd ibias dc 20u

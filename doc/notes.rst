@@ -371,3 +371,13 @@ Simulator options of the closed loop
   about 35 (both runs with other simulations sharing the machine, first-cut
   circuits). KLU is not used for any deck with a noise analysis, which it
   cannot run.
+
+Planted balancer fault not caught
+  In the CI run the planted fault (the balancer's NMOS pair crossed) gave
+  107 to 133% mismatch at most corners, but at ss_cold in band 1 the faulty
+  pump had no operating point ngspice could find, the run gave no value,
+  and signoff counts a run with no value as no catch. The cp bench now
+  carries a 1 TOhm shunt on every node, as the lock and startup benches do.
+  The faulty pump then converges there (4.99%), and the clean pump's
+  figures at ss_cold in band 1 are unchanged (mismatch 0.106%, idle current
+  0.041 against 0.042 nA).

@@ -35,57 +35,73 @@ Results
 -------
 
 Every figure below is from the schematic (no block is drawn yet), with
-junction areas and estimated wire loads, and names the run that made it.
-Rows not met stand in `signoff/pending` with their best figures.
+junction areas and estimated wire loads, and comes from the CI run on a
+clean clone (`.ci/run`, which runs `signoff run` on each configuration)
+unless the row names another run. Rows not met stand in `signoff/pending`
+with their best figures.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| lock_low_band, N=12, tt | at most 40 cycles | 32 cycles, start phase 0.4 ps | `make lock` |
-| lock_low_band, N=12, other corners | at most 40 cycles | 40 (ss_hot), 27 (ff_cold), 28 (ff_hot); ss_cold does not lock, not met | CI run, `make test` |
-| lock_high_band, N=32, tt | at most 40 cycles | 33 cycles, start phase 0.3 ps | CI run, `make test`, and `signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=32 --at band=1` |
-| power at 800 MHz, tt | at most 1.6 mW | 0.572 mW | the same run |
-| power at 300 MHz, tt | none | 0.269 mW | `make lock` |
-| ripple_low_band, tt (stretch) | at most 3 mV | 61 mV, not met | `make lock` |
-| ripple_high_band, tt (stretch) | at most 3 mV | 79 mV, not met | the N=32 run |
-| cp_mismatch, every corner | at most 5% | 0.63 to 2.14% | `signoff sim signoff/budiv.toml cp --corner C --schematic --samples 0` |
-| cp_mismatch_samples, tt | at most 5% | 6.2% worst over 20 samples in each band (tt, band 0), 4 of 40 runs outside, not met | CI run, `make test` |
-| amplifier_stability, every corner | at least 45 deg | 56.9 deg (ff_hot, band 0, 0.3 V) | CI run, `make test` |
-| startup, every corner but ss_cold | at most 200 ns | 49.2 to 90.5 ns (tt 59.6 and 70.7 ns in bands 0 and 1) | CI run, `make test` |
-| startup, ss_cold | at most 200 ns | 98.8 ns (band 0), no second frame toggle within 390 ns (band 1), not met | CI run, `make test` |
-| vco band 0, tt | at most 250 / at least 400 MHz | 159.3 / 456.7 MHz, ceiling 524 MHz | `signoff sim signoff/budiv.toml vco --corner tt --schematic --samples 0 --at band=0` |
-| vco band 1, tt | at most 400 / at least 800 MHz | 237.7 / 891.4 MHz, ceiling 992 MHz | the same, band 1 |
-| vco, slow and fast corners | as above | band 0 top 371 MHz at ss_hot, band 1 top 570 MHz at ss_cold, bottoms 254 and 410 MHz at ff_hot, not met | the same, every corner |
-| divider_count at 850 MHz | within 0.01 | exact at N=2, 3, 9, 10, 63 at tt and ff_cold; misses at ss_hot (N=2, 3, 9) and ss_cold (every ratio) | `scripts/ratio_sweep.sh CORNER 2 3 9 10 63` |
-| divider_duty at 850 MHz | 47 to 53% | 50.5 to 50.8% at tt (N=9, 10), 50.9% at ss_hot (N=10) | the same |
-| divider maximum, N=32 | above the VCO ceiling | 1.0 GHz at tt, 450 MHz at ss_cold | a copy of the divider bench at other input frequencies |
+| Row | Limit | Figure |
+|---|---|---|
+| lock_low_band, N=12 | at most 40 cycles | 32 (tt), 40 (ss_hot), 24 (ff_cold); 41 at ss_cold and ff_hot, not met |
+| lock_high_band, N=32, tt | at most 40 cycles | 33 |
+| power at 800 MHz, tt | at most 1.6 mW | 0.607 mW |
+| power at 300 MHz, tt | none | 0.322 mW |
+| vco_low_band_bottom | at most 250 MHz | 120 to 223 MHz; 256 MHz at ff_hot, not met |
+| vco_low_band_top | at least 400 MHz | 423 (ss_cold) to 621 MHz (ff_cold) |
+| vco_high_band_bottom | at most 400 MHz | 124 (ss_cold) to 332 MHz (ff_hot) |
+| vco_high_band_top | at least 800 MHz | 808 (ss_hot) to 1390 MHz (ff_cold) |
+| cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
+| cp_mismatch_samples, tt | at most 5% | at most 1.81% (band 0) and 1.47% (band 1) over 20 samples |
+| amplifier_stability | at least 45 deg | 92.5 deg (ff_hot, band 0, 0.3 V) |
+| startup | at most 200 ns | 65 to 114 ns; ss_cold high band does not start, not met |
+| divider_count, divider_duty at 850 MHz | within 0.01, 47 to 53% | the first-cut divider, not met at ss_hot and ss_cold |
+| ripple_low_band, tt (stretch) | at most 3 mV | 56.0 mV, not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 41.4 mV, not met |
 
-The slow-corner misses of the VCO and the divider, and their causes, are in
-`doc/notes.rst`. The faults found in the plan before design, and the test
-that covers each, are in `doc/design_review.rst`.
+Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
+plan sets and the specification does not name.
+
+| Row | Window | Figure |
+|---|---|---|
+| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.59 to 0.85; 1.00 at ss_hot, not met |
+| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.51 to 0.85 |
+| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.60 at ss_cold; 0.43 to 3.19 elsewhere, not met |
+| VCO band margins | 238, 420, 380, 840 MHz | low band top and high band bottom met; 256 MHz at ff_hot and 808 to 819 MHz at the slow corners not met |
+| vco_duty at the clk pin | 45 to 55% | 50.7 to 55.1%; 55.4 to 60.3% at ss_hot and ff_hot, not met |
+| idle_current on vctrl, every corner | within 20 nA | -6.6 nA (ff_hot) to 0.13 nA |
+| idle_current_samples, tt | within 20 nA | -0.04 to 0.06 nA over 20 samples in each band |
+| balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
+
+The lock bench also prints the pump current and Kvco at its lock point. The
+VCO's top frequency at full control is 461 to 846 MHz at ss_cold and up to
+1682 MHz at ff_cold in the high band. The divider's maximum at ss_cold is
+still 450 MHz at N=32 (first cut), so the loop can outrun the divider there.
+Why the divider, the high band's Kvco and the slow-corner settling are still
+open, and what was tried, is in `doc/notes.rst`. The faults found in the plan
+and in the first landing, and the test that covers each, are in
+`doc/design_review.rst`.
 
 Ratio sweep
 -----------
 
 `make sweep` runs the divider bench at 850 MHz for every ratio from 2 to 63
-at tt (`SWEEP_CORNER=ff_cold` for another corner) and prints a pass or fail
-line for each, failing a ratio that prints no figure.
-
-| Ratios | Result at tt, 850 MHz, schematic |
-|---|---|
-| 2 to 54 | all 53 pass, worst ratio_error 6.5e-05 periods, duty 50.08 to 52.65% |
-| 55 to 63 | not run to the end. The sweep was stopped at ratio 56 to free the cores for the CI run. N=63 passes at tt in `scripts/ratio_sweep.sh tt 2 3 10 63` |
+at tt and at ss_cold and prints a pass or fail line for each, failing a
+ratio that prints no figure. It has not been run to the end on the current
+divider. An earlier run at tt passed ratios 2 to 54, with the worst
+ratio_error 6.5e-05 periods and duty 50.08 to 52.65%, and was stopped at 56.
 
 Run times
 ---------
 
-The longest bench is the closed loop at N=32 in the high band at tt. It took
-61.5 minutes of wall time in the CI run, which shares the machine's eight
-cores among all benches. In that run the spec check took 3902 s (65
-minutes), the planted fault 376 s, and the whole of `.ci/run` on a clean
-clone 4284 s (71 minutes). That run ended SIGNOFF FAIL on one row,
-cp_mismatch_samples, which was not yet in `signoff/pending`. Every other
-failing row was listed. The row has since been added with its figure, and
-the whole run has not been repeated.
+The longest bench is the closed loop at N=32 in the high band at tt. In the
+CI run, with the machine's eight cores shared among all benches, every lock
+run had finished 24 minutes after the start, against 61.5 minutes before the
+staircase search and the looser tolerance on KLU. The spec check took
+2658 s (44 minutes) and the planted fault 361 s, and the whole `.ci/run` on
+a clean clone took CI_TOTAL. That is above the plan's 40 minutes, because
+the pump's and the divider's 80 mismatch samples and the other corner runs
+now take longer than the lock bench. Alone at tt the N=12 lock bench takes
+13.4 minutes and the N=32 one 17.3 minutes.
 
 Pins
 ----
@@ -108,9 +124,9 @@ Blocks
 |---|---|---|
 | budiv_bias | spice/budiv_bias.spice | mirrors ibias to the pump and the VCO converter, no current while en is low |
 | budiv_pfd | spice/budiv_pfd.spice | two TSPC flops, reset pulse set by the pump's turn-on, held in reset while en is low |
-| budiv_cp | spice/budiv_cp.spice | NMOS switches at the low side, PMOS mirror for up, complementary-input current balancer |
-| budiv_lf | spice/budiv_lf.spice | 10 kOhm rppd, 35 pF of cap_cmim plates, 0.5 pF on vctrl |
-| budiv_vco | spice/budiv_vco.spice | rppd-degenerated converter with replica, five starved inverters, band leg, floor and ceiling currents, level restorer |
+| budiv_cp | spice/budiv_cp.spice | static up and down currents steered to vctrl or away from it, 12 uA doubled by band through twin sinks, two-stage complementary-input balancer on a trim PMOS |
+| budiv_lf | spice/budiv_lf.spice | 20 kOhm rppd, 18 pF in three cap_cmim plates, about 0.2 pF in total on vctrl |
+| budiv_vco | spice/budiv_vco.spice | threshold-referenced full-scale current, two rppd-degenerated pairs and a high-band step pair, five starved inverters, floor current, level restorer |
 | budiv_clkbuf | spice/budiv_clkbuf.spice | clk pin driver |
 | budiv_div | spice/budiv_div.spice | the 50%-duty divider |
 | budiv_ctrl | rtl/budiv_ctrl.sv | word_hi = N + 1 and word_lo = N, synthesised to the kit's standard cells |
@@ -129,29 +145,38 @@ PDK_ROOT (default `/opt/pdk`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds the control logic and runs the closed loop at typical, N=12, low band, printing settle_cycles, power_mw and ripple_mv |
+| `make lock` | builds the control logic and runs the closed loop at typical, N=12, low band, printing settle_cycles, power_mw, ripple_mv, kvco_ghz_v and the pump currents |
 | `make test` | pytest of the measurement code, then `signoff run` on each configuration in `signoff/` |
-| `make sweep` | the divider bench at every ratio from 2 to 63 at tt and at ff_cold |
+| `make sweep` | the divider bench at every ratio from 2 to 63 at tt and at ss_cold (`SWEEP_CORNERS` for others) |
 
 `.ci/run` installs what it uses, builds the control logic, runs `make test`
 and prints `signoff/pending`.
+
+`make lock` ends in make's "Error 1" after printing a locked loop's figures,
+because `signoff sim` exits non-zero while the bench's stretch ripple row
+misses and the model's row has no figure. Until those rows are met, read the
+printed rows, not make's last line, to see whether the loop locked.
 
 Benches
 -------
 
 | Bench | Kind | Prints |
 |---|---|---|
-| lock | `python3 -m budiv.lock` around ngspice | settle_cycles, power_mw, ripple_mv, and the start state |
+| lock | `python3 -m budiv.lock` around ngspice | settle_cycles, power_mw, ripple_mv, kvco_ghz_v and icp_up_ua, icp_dn_ua at the lock point, and the start state |
 | vco | deck | f_bottom_mhz, f_top_mhz, Kvco at 300 and 800 MHz, f_ceiling_mhz, duty_pct, power |
-| cp | deck | mismatch_pct, qnet_fc with up and dn aligned, leak_pa on vctrl, reset_ps |
-| loops | deck | pm_deg of the pump's current balancer (Tian's injection) |
+| cp | deck | mismatch_pct, idle_na on vctrl between pulses, qnet_fc with up and dn aligned, leak_pa on vctrl, reset_ps, settle_mv |
+| loops | deck | pm_deg and dc_gain_db of the pump's current balancer (Tian's injection) |
 | startup | deck | start_ns from en |
 | divider | deck | ratio_error, duty_pct, reset_ps at 850 MHz |
+| enable | `python3 -m budiv.enable` around ngspice | lock_from_enable_us and peak_mhz from enable with vctrl at its preset, recorded, not a row |
 
-The lock bench finds the locked control voltage from short VCO runs, takes
-the first frame edge from a short run of the loop itself, then starts the
-closed loop with ref's first edge on frame's and both filter capacitors
-60 mV above the locked voltage, and runs 66 reference cycles. settle_cycles
+The lock bench finds the locked control voltage and Kvco there from two
+VCO runs with a staircase on the control, reads the pump's currents at that
+voltage from a short run of the pump, takes the first frame edge from a
+short run of the loop itself, then starts the closed loop with ref's first
+edge on frame's and both filter capacitors 60 mV above the locked voltage,
+and runs 64 reference cycles. Its own decks run at reltol=1e-3 on the KLU
+solver (see the design notes for the check against a tight run). settle_cycles
 is the end of the first window of eight reference cycles from which every
 later window holds the mean VCO period within 0.1% of the target, with the
 windows slid by one cycle and counted from the first reference edge.
