@@ -94,11 +94,14 @@ Run times
 ---------
 
 The longest bench is the closed loop at N=32 in the high band at tt. In the
-CI run, with the machine's eight cores shared among all benches, every lock
+first CI run of this design, which ended SIGNOFF FAIL on rows not yet listed
+and on the planted fault (both since mended, see the design notes), with the machine's eight cores shared among all benches, every lock
 run had finished 24 minutes after the start, against 61.5 minutes before the
 staircase search and the looser tolerance on KLU. The spec check took
 2658 s (44 minutes) and the planted fault 361 s, and the whole `.ci/run` on
-a clean clone took CI_TOTAL. That is above the plan's 40 minutes, because
+a clean clone took 50.5 minutes up to the end of that check. The drawn
+divider's configuration then takes 8.3 minutes more (`signoff run
+signoff/budiv_div.toml`, run alone), so about 59 minutes in all. That is above the plan's 40 minutes, because
 the pump's and the divider's 80 mismatch samples and the other corner runs
 now take longer than the lock bench. Alone at tt the N=12 lock bench takes
 13.4 minutes and the N=32 one 17.3 minutes.
