@@ -372,6 +372,23 @@ Simulator options of the closed loop
   circuits). KLU is not used for any deck with a noise analysis, which it
   cannot run.
 
+Settling at ss_cold and ff_hot on the new blocks
+  With the new pump, filter and VCO, N=12 settles in 32 cycles at tt, 40 at
+  ss_hot and 24 at ff_cold, but in 41 at ss_cold and at ff_hot, one cycle
+  over the row (CI run, schematic). The two-stage balancer takes about 1 us
+  from enable to settle, while the closed loop starts 40 ns after enable,
+  so the up current runs about 30% low through the first cycles (the lock
+  bench's pump run read 8.4 against 12.2 uA at tt when it measured 200 ns
+  after enable). A balancer preset near its operating point while en is
+  low, or a faster balancer, is the next fix to try.
+
+Kvco at the high band's lock point
+  At N=32 at tt the lock bench's parabola through 20 mV steps gives
+  4.86 GHz/V, while the vco bench gives 2.03 GHz/V at 800 MHz. The high
+  band's step pair makes the curve steep and curved near its lock point, so
+  the two figures depend on their step sizes. Both are far above the
+  window, and the loop still settles in 33 cycles there.
+
 Planted balancer fault not caught
   In the CI run the planted fault (the balancer's NMOS pair crossed) gave
   107 to 133% mismatch at most corners, but at ss_cold in band 1 the faulty
