@@ -380,7 +380,11 @@ Settling at ss_cold and ff_hot on the new blocks
   so the up current runs about 30% low through the first cycles (the lock
   bench's pump run read 8.4 against 12.2 uA at tt when it measured 200 ns
   after enable). A balancer preset near its operating point while en is
-  low, or a faster balancer, is the next fix to try.
+  low, or a faster balancer, is the next fix to try. The lock bench now
+  reads the pump 1 us after enable and gives 12.17 and 12.04 uA at tt, but
+  still 13.52 against 11.71 uA at ss_cold, where the cp bench, which waits
+  990 ns with the detectors in reset, finds them within 0.04%. The cause
+  is not yet checked.
 
 Kvco at the high band's lock point
   At N=32 at tt the lock bench's parabola through 20 mV steps gives

@@ -72,7 +72,10 @@ plan sets and the specification does not name.
 | idle_current_samples, tt | within 20 nA | -0.04 to 0.06 nA over 20 samples in each band |
 | balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
 
-The lock bench also prints the pump current and Kvco at its lock point. The
+The lock bench also prints the pump current and Kvco at its lock point. Its
+pump run gives 12.17 and 12.04 uA up and down at tt, 24.68 and 24.19 uA at
+N=32, and 13.52 against 11.71 uA at ss_cold, where the cp bench finds the
+two within 0.04%. The
 VCO's top frequency at full control is 461 to 846 MHz at ss_cold and up to
 1682 MHz at ff_cold in the high band. The divider's maximum at ss_cold is
 still 450 MHz at N=32 (first cut), so the loop can outrun the divider there.
@@ -94,17 +97,16 @@ Run times
 ---------
 
 The longest bench is the closed loop at N=32 in the high band at tt. In the
-first CI run of this design, which ended SIGNOFF FAIL on rows not yet listed
-and on the planted fault (both since mended, see the design notes), with the machine's eight cores shared among all benches, every lock
-run had finished 24 minutes after the start, against 61.5 minutes before the
-staircase search and the looser tolerance on KLU. The spec check took
-2658 s (44 minutes) and the planted fault 361 s, and the whole `.ci/run` on
-a clean clone took 50.5 minutes up to the end of that check. The drawn
-divider's configuration then takes 8.3 minutes more (`signoff run
-signoff/budiv_div.toml`, run alone), so about 59 minutes in all. That is above the plan's 40 minutes, because
-the pump's and the divider's 80 mismatch samples and the other corner runs
-now take longer than the lock bench. Alone at tt the N=12 lock bench takes
-13.4 minutes and the N=32 one 17.3 minutes.
+CI run, with the machine's eight cores shared among all benches, every lock
+run had finished within 24 minutes of the start, against 61.5 minutes before
+the staircase search and the looser tolerance on KLU. The spec check of
+`signoff/budiv.toml` took 2748 s (46 minutes), its planted fault 337 s, and
+`signoff/budiv_div.toml` 514 s. The whole `.ci/run` on a clean clone took
+60.1 minutes and ended SIGNOFF OPEN on both configurations, with exit 0.
+That is above the plan's 40 minutes, because the pump's and the divider's 80
+mismatch samples and the other corner runs now take longer than the lock
+bench. Alone at tt the N=12 lock bench takes 13.4 minutes and the N=32 one
+17.3 minutes.
 
 Pins
 ----
