@@ -1,9 +1,8 @@
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl lock test pytest signoff sweep clean
+.PHONY: all ctrl lock test pytest signoff sweep crossings clean
 
 all: ctrl
 
@@ -38,6 +37,14 @@ SWEEP_CORNERS ?= tt ss_cold
 
 sweep: ctrl
 	@status=0; for corner in $(SWEEP_CORNERS); do scripts/ratio_sweep.sh $$corner || status=1; done; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench where the specification's ranges cross, outside CI
+CROSSING_CORNERS ?= ff_lowv_hot,ss_bcs,ff_wcs
+CROSSING_BENCHES ?= vco cp loops divider startup
+
+crossings: ctrl
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic --samples 0 --out build/signoff/crossings
 
 clean:
 	rm -rf build spec

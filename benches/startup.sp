@@ -47,9 +47,13 @@ cframe frame 0 20f
 * 1 TOhm shunt on every node the whole macro's operating point fails at ss_cold.
 .option rshunt=1e12
 
+* KLU at reltol 1e-3 halves the run and moved start_ns by 33 ps at tt in the high band
+.option reltol=1e-3 klu
+
 .control
 save v(en) v(xdut.clk_vco) v(frame) v(vdd)
-tran 20p 400n
+* 260 ns still shows a start that misses the 200 ns row
+tran 20p 260n
 
 * EDGES
 let vsup = v(vdd)[0]
