@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl lock test pytest signoff sweep clean
+.PHONY: all ctrl lock test pytest signoff sweep rules clean
 
 all: ctrl
 
@@ -38,6 +38,13 @@ SWEEP_CORNERS ?= tt ss_cold
 
 sweep: ctrl
 	@status=0; for corner in $(SWEEP_CORNERS); do scripts/ratio_sweep.sh $$corner || status=1; done; exit $$status
+
+# KIT RULES
+PYTHON_EXE ?= python3
+
+rules:
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make rules GDS=path CELL=name" >&2; exit 2; }
+	$(PYTHON_EXE) scripts/kit_rules.py "$(GDS)" "$(CELL)"
 
 clean:
 	rm -rf build spec
