@@ -14,9 +14,9 @@ class LayoutError(Exception):
 # LAYERS
 
 # GDS numbers from the kit's KLayout layer properties, drawing purpose only.
-# Activ takes the n+ implant wherever pSD does not cover it, so nSD drawing marks
-# special devices only and is not needed. nSD.block leaves Activ undoped, and the
-# kit's deck takes it out of N+ Activ too.
+# Activ takes the n+ implant wherever pSD does not cover it, so the nSD drawing
+# marks special devices only and is not read. nSD.block leaves Activ undoped,
+# and the kit's deck takes it out of N+ Activ as we do.
 LAYERS = {
     "Activ": (1, 0),
     "Cont": (6, 0),
@@ -32,9 +32,9 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 
-# A drawn block of sg13_lv devices always has these. A cell without one was
-# written with another layer map or not at all, so its rules fail as unchecked.
-NEEDED = {"LU.b": "Activ", "M1.e": "Metal1", "M1.f": "Metal1"}
+# Every drawn block of sg13_lv devices has these. A cell without one was
+# written with another layer map, so the rules on it fail as not checked.
+NEEDED = ("Activ", "Metal1")
 
 
 # RULES
@@ -51,14 +51,16 @@ class SpacingRule:
     space: float
 
 
-# Names and values as in the kit's rule manual, sections 5.16, 5.17 and 5.25.
-# The manual leaves inductor regions out of TM2.bR. BUDIV has no inductor, so
-# the whole of TopMetal2 is checked.
-SPACING = [SpacingRule("M1.e", "Metal1", 0.3, 1.0, 0.22), SpacingRule("M1.f", "Metal1", 10.0, 10.0, 0.6)]
-for _n in range(2, 6):
-    SPACING += [SpacingRule(f"M{_n}.e", f"Metal{_n}", 0.39, 1.0, 0.24),
-                SpacingRule(f"M{_n}.f", f"Metal{_n}", 10.0, 10.0, 0.6)]
-SPACING.append(SpacingRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
+# Names and values of the kit's layout rules, sections 5.16 Metal1, 5.17 Metaln
+# and 5.25 TopMetal2. The rules leave inductor regions out of TM2.bR. BUDIV has
+# no inductor, so all of TopMetal2 is checked.
+SPACING = [
+    SpacingRule("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    SpacingRule("M1.f", "Metal1", 10.0, 10.0, 0.6),
+    *[SpacingRule(f"M{n}.{kind}", f"Metal{n}", width, run, space)
+      for n in range(2, 6) for kind, width, run, space in (("e", 0.39, 1.0, 0.24), ("f", 10.0, 10.0, 0.6))],
+    SpacingRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
+]
 
 RULE_NAMES = ["LU.b"] + [rule.name for rule in SPACING]
 
@@ -131,6 +133,11 @@ def read_cell(path, cell_name):
     return layout.dbu, layers
 
 
+def layer_text(name):
+    number, datatype = LAYERS[name]
+    return f"{name} {number}/{datatype}"
+
+
 def to_dbu(value, dbu):
     """value in um as a whole number of database units."""
     count = value / dbu
@@ -142,7 +149,7 @@ def to_dbu(value, dbu):
 # LATCH-UP
 
 def disc(radius):
-    """Polygon inside a circle of radius (dbu), off it by under half a unit."""
+    """Polygon inside a circle of radius (dbu), within about one unit of it."""
     points = 2 ** max(3, math.ceil(math.log2(math.pi * math.sqrt(radius))))
     return db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / points)),
                                 round(radius * math.sin(2 * math.pi * k / points))) for k in range(points)])
@@ -152,7 +159,7 @@ def latchup(layers, dbu):
     """LU.b, each piece of N+ Activ outside NWell that lies farther than 20 um from every substrate tie."""
     result = Result("LU.b", f"N+ Activ outside NWell farther than {LU_B_REACH:g} um from a substrate tie")
     if layers["Activ"].is_empty():
-        result.checked, result.note = False, "no Activ (1/0) in the cell"
+        result.checked, result.note = False, f"no {layer_text('Activ')} in the cell"
         return result
 
     # N+ Activ and ties
@@ -174,7 +181,7 @@ def latchup(layers, dbu):
     # Reach of the ties
     # A true disc, because sizing squares or cuts the corners and reaches up
     # to 28 um on a diagonal.
-    reach = ties.minkowski_sum(disc(to_dbu(LU_B_REACH, dbu))) if not ties.is_empty() else db.Region()
+    reach = ties.minkowski_sum(disc(to_dbu(LU_B_REACH, dbu)))
     far = (nplus - reach).merged()
     result.violations = [Violation(piece.bbox().to_dtype(dbu)) for piece in sorted_polygons(far)]
     return result
@@ -189,8 +196,8 @@ def wide_spacing(layers, rule, dbu):
     result = Result(rule.name, description)
     metal = layers[rule.layer]
     if metal.is_empty():
-        if NEEDED.get(rule.name):
-            result.checked, result.note = False, f"no {rule.layer} {LAYERS[rule.layer]} in the cell"
+        if rule.layer in NEEDED:
+            result.checked, result.note = False, f"no {layer_text(rule.layer)} in the cell"
         else:
             result.note = f"no {rule.layer} in the cell"
         return result

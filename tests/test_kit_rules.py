@@ -34,7 +34,7 @@ def cli(path, cell=cases.TOP, python=sys.executable):
     return run.returncode, run.stdout
 
 
-# LU.B
+# LATCH-UP
 
 @pytest.mark.parametrize("angle", [0, 22.5, 45, 90])
 @pytest.mark.parametrize("transform, hierarchy", [("right", False), ("left", True), ("below", False)])
@@ -216,9 +216,8 @@ def test_command_prints_each_rule_and_exits_by_verdict(tmp_path):
 
 
 def test_command_runs_with_the_kit_python(tmp_path):
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.skip("PYTHON_EXE is not set")
+    # The interpreter that make rules calls
+    python = os.environ.get("PYTHON_EXE", "python3")
     code, output = cli(cases.lu_b_corner(tmp_path / "far.gds", 21), python=python)
     assert code == 1 and "LU.b    1 violation" in output
 
