@@ -85,10 +85,6 @@ class Result:
     note: str = ""
     checked: bool = True
 
-    @property
-    def passed(self):
-        return self.checked and not self.violations
-
     def lines(self):
         if not self.checked:
             return [f"{self.name:7s} not checked  {self.note}"]
@@ -212,8 +208,8 @@ def wide_spacing(layers, rule, dbu):
     # Spaces beside them
     # Shielding is off, because with it KLayout lets a wide line's own edge on
     # the metal layer hide it from the wide layer, and two wide lines side by
-    # side are never flagged. Without it a third line is seen through the one
-    # between only in the .f rules, and the one between is then too close itself.
+    # side are never flagged. Without it a third line can be seen through the
+    # one between only in M1.f, and the one between is then too close itself.
     space, run = to_dbu(rule.space, dbu), to_dbu(rule.run, dbu)
     pairs = metal.separation_check(wide, space, False, db.Metrics.Euclidian, None, run + 1, None, False)
 
