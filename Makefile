@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl lock test pytest signoff sweep crossings clean
+.PHONY: all ctrl lock test pytest signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -45,6 +45,13 @@ CROSSING_BENCHES ?= vco cp loops divider startup
 
 crossings: ctrl
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic --samples 0 --out build/signoff/crossings
+
+# KIT RULES
+PYTHON_EXE ?= python3
+
+rules:
+	@test -n "$(GDS)" -a -n "$(CELL)" || { echo "usage: make rules GDS=path CELL=name" >&2; exit 2; }
+	$(PYTHON_EXE) scripts/kit_rules.py "$(GDS)" "$(CELL)"
 
 clean:
 	rm -rf build spec
