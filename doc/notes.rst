@@ -402,3 +402,35 @@ Planted balancer fault not caught
   The faulty pump then converges there (4.99%), and the clean pump's
   figures at ss_cold in band 1 are unchanged (mismatch 0.106%, idle current
   0.041 against 0.042 nA).
+
+Run time
+--------
+
+Startup bench options
+  The startup bench ran 400 ns at reltol=1e-4 on Sparse and took about
+  330 s a run in the CI run, 55 core-minutes over its ten runs. It now runs
+  260 ns, which still shows a start that misses the 200 ns row, at
+  reltol=1e-3 on KLU. At tt in the high band start_ns moved from 89.432 ns
+  (CI run) to 89.465 ns and the run took 148 s. A maximum step of 50 ps took
+  108 s but moved start_ns by 0.33 ns, so the step stays at 20 ps.
+
+VCO bench options
+  The same options on the vco bench left every figure within 0.1% at tt in
+  both bands (f_top_mhz 1101.25 against 1101.1, kvco_800_ghz_v 2.034 against
+  2.032, duty_pct 54.38 against 54.36) but saved no time (244 and 268 s
+  against about 233 s in the CI run), because its 10 ps step sets the pace.
+  The bench keeps its options.
+
+Layout
+------
+
+Wide-line check built like the kit's deck
+  The project's own check of the wide-line spacing rules first took every
+  metal shape against the wide part of its layer with KLayout's default
+  shielding, as the kit's deck does. Two 0.4 um Metal2 lines 0.23 um apart
+  over 5 um then gave no violation, while a 0.4 um line beside a 0.2 um one
+  was flagged, because each wide line shields the other's edge. The check
+  now runs with shielding off and merges the markers, so one gap counts
+  once. The kit's own deck, run on the same case, also misses it for M2.e,
+  and it passes an N+ strip that lies partly beyond 20 um of a tie (LU.b),
+  so the project's script stands in for both rules.

@@ -153,6 +153,8 @@ PDK_ROOT (default `/opt/pdk`).
 | `make lock` | builds the control logic and runs the closed loop at typical, N=12, low band, printing settle_cycles, power_mw, ripple_mv, kvco_ghz_v and the pump currents |
 | `make test` | pytest of the measurement code, then `signoff run` on each configuration in `signoff/` |
 | `make sweep` | the divider bench at every ratio from 2 to 63 at tt and at ss_cold (`SWEEP_CORNERS` for others) |
+| `make crossings` | each block's shortest bench (vco, cp, loops, divider, startup) at the corners where the specification's ranges cross, from `signoff/crossings.toml`, outside CI |
+| `make rules GDS=path CELL=name` | the project's own check of LU.b and the wide-line spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on the flattened cell, which the kit's deck run by signoff does not hold. It prints a line per rule with each violation's place in um, and fails on any violation or on a layout it cannot read |
 
 `.ci/run` installs what it uses, builds the control logic, runs `make test`
 and prints `signoff/pending`.
