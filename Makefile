@@ -29,8 +29,13 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# Both configurations run at once, so the second fills the cores that the first leaves idle near its end.
+# -O keeps each one's report together.
 signoff: ctrl
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # RATIO SWEEP
 SWEEP_CORNERS ?= tt ss_cold

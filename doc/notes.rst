@@ -348,6 +348,16 @@ High band at ss_cold does not start
   the divider is faster at ss_cold or the ceiling follows the divider's
   maximum.
 
+Lock from enable at ss_hot
+  N=32 in the high band from enable with vctrl at its 0.432 V preset, at
+  ss_hot, gave one frame period and then no frame edge at all (enable
+  bench, schematic, first-cut divider). The VCO passed about 690 MHz
+  150 ns after enable, the first-cut divider stopped counting there, the
+  detector saw only reference edges, and the pump ran vctrl to 1.08 V and
+  the VCO to its 900 MHz ceiling. This is the runaway of the design
+  review's case 3. It needs a divider whose maximum lies above the VCO's
+  ceiling at every corner.
+
 Lock bench
 ----------
 
@@ -420,6 +430,11 @@ VCO bench options
   2.032, duty_pct 54.38 against 54.36) but saved no time (244 and 268 s
   against about 233 s in the CI run), because its 10 ps step sets the pace.
   The bench keeps its options.
+
+Divider bench options
+  At reltol=1e-3 on KLU the divider bench gave the same figures as the
+  tight run at tt, N=9 (ratio_error 4e-06, duty_pct 50.832%, reset_ps
+  586.93 against 586.91) in 91 s against 104 s.
 
 Layout
 ------
