@@ -348,14 +348,16 @@ High band at ss_cold does not start
   the divider is faster at ss_cold or the ceiling follows the divider's
   maximum.
 
-Lock from enable at ss_hot
+Lock from enable at the slow corners
   N=32 in the high band from enable with vctrl at its 0.432 V preset, at
   ss_hot, gave one frame period and then no frame edge at all (enable
   bench, schematic, first-cut divider). The VCO passed about 690 MHz
   150 ns after enable, the first-cut divider stopped counting there, the
   detector saw only reference edges, and the pump ran vctrl to 1.08 V and
   the VCO to its 900 MHz ceiling. This is the runaway of the design
-  review's case 3. It needs a divider whose maximum lies above the VCO's
+  review's case 3. At ss_cold the same run gave one frame edge 97 ns
+  after enable and none after it, and the VCO ran to its 874 MHz ceiling
+  (preset 0.434 V). Both need a divider whose maximum lies above the VCO's
   ceiling at every corner.
 
 Lock bench
