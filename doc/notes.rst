@@ -326,6 +326,22 @@ Later start
   starts 45 to 55 ns after en where the first cut started in about 25 ns.
   The vco bench and the lock bench's search now wait for it.
 
+Low band's bottom at ff_hot (fifth attempt)
+  The low band's bottom at 0.3 V was 256.0 MHz at ff_hot against at most
+  250 (CI run). At 0.3 V the pairs are nearly off and the floor current
+  sets the frequency, and that floor was a fixed mirror of ib_vco, 2.91 uA
+  at tt and 3.22 uA at ff_hot, while the ring runs quickest on the same
+  current at the fast and hot corners. The floor now mirrors the
+  threshold-referenced current, which is 6.14 uA at tt, 5.34 uA at ff_hot
+  and 6.57 uA at ss_cold (operating point, schematic), so it falls at the
+  fast and hot corners and rises where the ring is slow. The low band's
+  bottom is now 227.9 MHz at ff_hot, 237.2 at ff_cold, 210.3 at tt and
+  150.9 at ss_cold, and the high band's top 835.3 MHz at ss_cold and 811.0
+  at ss_hot (vco bench, schematic, ``signoff sim`` on a copy of the
+  configuration with the changed VCO, every corner and both bands). Every
+  locked vco row now holds at every corner. The high band's 840 MHz margin
+  is still missed at the slow corners.
+
 Whole macro
 -----------
 

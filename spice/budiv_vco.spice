@@ -74,12 +74,16 @@ XMO1 n1 na vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.6
 XMPSW vbn bandb n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPAOFF na en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* FLOOR
-* fixed current from ib_vco keeps the ring running at any control voltage
+* STACK BIAS
+* ib_vco biases the diode stack of the threshold-referenced current
 XMNP pb ib_vco vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
 XMPP pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMPF vbn pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPPOFF pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* FLOOR
+* keeps the ring running at any control voltage. It follows the threshold-referenced current,
+* which falls at the fast and hot corners, where the ring runs quickest on the same current
+XMPF vbn pv vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
 
 * STARVING BIAS
 * diodes carry a quarter of the starving current, to save power
