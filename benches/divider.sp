@@ -29,8 +29,8 @@ rr3 r3src ratio3 1k
 rr4 r4src ratio4 1k
 rr5 r5src ratio5 1k
 xctrl vdd 0 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5
-+ word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6
-+ word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 budiv_ctrl
++ match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7
++ match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 budiv_ctrl
 
 * INPUT CLOCK
 * 100 ps edges through 50 Ohm into two inverters sized as the VCO's output buffer
@@ -48,8 +48,8 @@ ren ensrc en 50
 
 * DEVICE UNDER TEST
 xdiv vdddiv 0 clk en
-+ word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6
-+ word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 frame budiv_div
++ match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7
++ match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 frame budiv_div
 
 * LOADS
 * the clk pin buffer shares the VCO output with the divider, and frame drives the detector's fb input and the pin

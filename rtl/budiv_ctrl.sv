@@ -1,16 +1,34 @@
-// Compare words of the 50%-duty feedback divider, formed from the programmed ratio.
+// Match words of the 50%-duty feedback divider, formed from the programmed ratio.
 module budiv_ctrl (
     input  logic [5:0] ratio,
-    output logic [6:0] word_hi,
-    output logic [6:0] word_lo
+    output logic [7:0] match_hi,
+    output logic [7:0] match_lo
 );
 
     logic [5:0] ratio_clamped;
+    logic [6:0] word_hi;
+    logic [6:0] word_lo;
 
     // ratios below 2 divide by 2
     assign ratio_clamped = (ratio < 6'd2) ? 6'd2 : ratio;
 
     assign word_lo = {1'b0, ratio_clamped};
     assign word_hi = {1'b0, ratio_clamped} + 7'd1;
+
+    // The divider decodes the count one input period before the edge that makes W = word,
+    // that is the state floor(word / 2) - 1, split into its upper part and its low bit pair.
+    function automatic logic [7:0] match_word(input logic [6:0] word);
+        logic [5:0] state;
+        logic [3:0] upper;
+        state = word[6:1] - 6'd1;
+        upper = state[5:2];
+        match_word[0]   = word[0];
+        match_word[2:1] = state[1:0];
+        match_word[3]   = (upper == 4'd0);
+        match_word[7:4] = upper - 4'd1;
+    endfunction
+
+    assign match_hi = match_word(word_hi);
+    assign match_lo = match_word(word_lo);
 
 endmodule

@@ -1,8 +1,9 @@
 * FIRST COUNTER FLOP
 * Negative-edge TSPC toggle flop on clk. Both pull-up stacks of the falling phase hang from vg = not gq,
 * so a high gq freezes the flop without a gate in the clock path. y rises only when q falls, and is the carry into bit 1.
-* The AND gate and output NMOS clear q while ck is high. ck is clk or gq, so reset always finds y low and sends no carry.
-.subckt budiv_div_tff0 vdd vss clk gq ck rst enb q y
+* The reset gate and output NMOS clear q while ck is high. ck is clk or gq, so reset always finds y low and sends no carry.
+* The gate takes rq, the reset latch itself, or en low, two gates ahead of the divider's rst.
+.subckt budiv_div_tff0 vdd vss clk gq ck rq enb q y
 * stage one settles within a clock half-period
 XMN1A a q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN1B x clk a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -18,10 +19,13 @@ XMNE y enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 XMP3A c y vg vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMP3B q clk c vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMN3 q y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPA1 gb rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* gb = not ((rq or enb) and ck)
+XMPA1 gb rq pa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA4 pa enb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPA2 gb ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNA1 gb rst g1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNA2 g1 ck vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNA1 gb ck g1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNA2 g1 rq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNA4 g1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPA3 g gb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNA3 g gb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNR q g vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -33,35 +37,17 @@ XCW5 vg vss cparasitic c=1f
 XCW6 gb vss cparasitic c=0.5f
 XCW7 g vss cparasitic c=0.5f
 XCW8 g1 vss cparasitic c=0.3f
+XCW10 pa vss cparasitic c=0.3f
 XCW9 c vss cparasitic c=0.3f
 .ends budiv_div_tff0
 
-* NEGATIVE-EDGE COUNTER FLOP
-* Clocked by the falling carry of the bit below. y rises when q falls and carries into the next bit.
-* Reset pulls q low while ck idles high, so y stays low and sends no carry.
-.subckt budiv_div_tffn vdd vss ck rst q y
-XMN1A a q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN1B x ck a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP1 x q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* the carry's rising edge passes two PMOS in series
-XMP2B b ck vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMP2A y x b vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMN2 y ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP3A c y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP3B q ck c vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN3 q y vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMNR q rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XCW1 x vss cparasitic c=0.5f
-XCW2 y vss cparasitic c=1f
-XCW3 b vss cparasitic c=0.3f
-XCW4 a vss cparasitic c=0.3f
-XCW5 c vss cparasitic c=0.3f
-.ends budiv_div_tffn
 
 * POSITIVE-EDGE COUNTER FLOP
 * Clocked by the rising carry of the bit below. The count bit is the complement of o, so o rising is the bit falling.
 * y falls exactly when o rises and carries into the next bit. Reset sets o high while ck idles low.
-.subckt budiv_div_tffp vdd vss ck rstb o y
+* rqb, low through the reset latch's pulse, clears it no later than the first flop, so the low pair never passes
+* through the state of the next match while it clears.
+.subckt budiv_div_tffp vdd vss ck rstb rqb o y
 XMP1A a o vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP1B x ck a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN1 x o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -70,15 +56,17 @@ XMP2 y ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u 
 * the carry's falling edge passes two NMOS in series
 XMN2A y x b vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMN2B b ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMP3 o y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMN3A o ck c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN3B c y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* o must rise before the carry pulse on ck ends with the next rising clk edge
+XMP3 o y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN3A o ck c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3B c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR o rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCW1 x vss cparasitic c=0.5f
 XCW2 y vss cparasitic c=1f
 XCW3 b vss cparasitic c=0.3f
 XCW4 a vss cparasitic c=0.3f
 XCW5 c vss cparasitic c=0.3f
+XMPR2 o rqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends budiv_div_tffp
 
 * OUTPUT AND WORD FLOP
@@ -102,7 +90,7 @@ XCW5 c vss cparasitic c=0.3f
 .ends budiv_div_dff
 
 * WORD BIT
-* Picks word_hi or word_lo by sel and gives both polarities
+* Picks the match_hi or match_lo bit by sel and gives both polarities
 .subckt budiv_div_wsel vdd vss sel selb hi lo w wb
 XMP1 p1 sel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 p1 hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -134,6 +122,19 @@ XCW1 x vss cparasitic c=0.5f
 XCW2 wb vss cparasitic c=0.5f
 .ends budiv_div_xnor
 
+* FAST COMPARE BIT
+* the compare bit with wider gates, for the low pair in the per-period decode
+.subckt budiv_div_xnorf vdd vss b bb w x
+XMPW wb w vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNW wb w vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN1 x w b vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP1 x wb b vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN2 x wb bb vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP2 x w bb vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XCW1 x vss cparasitic c=0.5f
+XCW2 wb vss cparasitic c=0.5f
+.ends budiv_div_xnorf
+
 * INVERTER
 .subckt budiv_div_inv vdd vss a y
 XMP y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -141,7 +142,54 @@ XMN y a vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd
 XCW1 y vss cparasitic c=0.5f
 .ends budiv_div_inv
 
-.subckt budiv_div vdd vss clk en word_hi0 word_hi1 word_hi2 word_hi3 word_hi4 word_hi5 word_hi6 word_lo0 word_lo1 word_lo2 word_lo3 word_lo4 word_lo5 word_lo6 frame
+* UPPER COUNTER FLOP
+* Positive-edge TSPC toggle flop clocked by o of the bit below, a full level, so the ripple of the upper bits
+* may take as long as it needs. The count bit is the complement of o.
+* Reset raises ck as it clears the bit below, so y is held low, which keeps o high whatever x held.
+.subckt budiv_div_tffu vdd vss ck rst rstb o
+XMP1A a o vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP1B x ck a vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN1 x o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2 y ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2A y x b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2B b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 o y vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN3A o ck c vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN3B c y vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* beats the precharge PMOS while ck is still low
+XMNR y rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPR o rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCW1 x vss cparasitic c=0.5f
+XCW2 y vss cparasitic c=1f
+XCW3 b vss cparasitic c=0.3f
+XCW4 a vss cparasitic c=0.3f
+XCW5 c vss cparasitic c=0.3f
+.ends budiv_div_tffu
+
+* UPPER MATCH FLOP
+* Positive-edge TSPC flop with qb = not d, clocked with bit 2. d may only rise well after ck, once bit 2 and the
+* compare have moved, which is the hold race of this flop. Reset clears it to qb high in the same way as tffu.
+.subckt budiv_div_hff vdd vss ck d rst rstb qb
+XMP1A a d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1B x ck a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN1 x d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2 y ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2A y x b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN2B b ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 qb y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN3A qb ck c vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN3B c y vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNR y rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPR qb rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCW1 x vss cparasitic c=0.5f
+XCW2 y vss cparasitic c=1f
+XCW3 b vss cparasitic c=0.3f
+XCW4 a vss cparasitic c=0.3f
+XCW5 c vss cparasitic c=0.3f
+.ends budiv_div_hff
+
+.subckt budiv_div vdd vss clk en match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7
++ match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 frame
 
 * CLOCK COMPLEMENT
 XMPCK clkb clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -165,97 +213,190 @@ XMPG5 gqb gq vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMNG5 gqb gq vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * RIPPLE COUNTER
-* Each carry is a flop's internal y node, one gate per bit. The edge polarity alternates with the carry's.
-* Count bits are q0, not o1, q2, not o3, q4, not o5.
-xff0 vdd vss clk gq ck0 rst enb q0 y0 budiv_div_tff0
-xff1 vdd vss y0 rstb o1 y1 budiv_div_tffp
-xff2 vdd vss y1 rst q2 y2 budiv_div_tffn
-xff3 vdd vss y2 rstb o3 y3 budiv_div_tffp
-xff4 vdd vss y3 rst q4 y4 budiv_div_tffn
-xff5 vdd vss y4 rstb o5 y5 budiv_div_tffp
-
-* COUNT COMPLEMENTS
-xi0 vdd vss q0 qb0 budiv_div_inv
+* Bits 0 and 1 count on the input's falling edges, bit 1 on the first flop's internal carry y0.
+* Bits 2 to 5 count on the rising edge of o of the bit below, which is the bit falling.
+* Count bits are q0, not o1, not o2, not o3, not o4, not o5.
+xff0 vdd vss clk gq ck0 rq enb q0 y0 budiv_div_tff0
+xff1 vdd vss y0 rstb rqb o1 y1 budiv_div_tffp
+* o1 drives only the low compare and one inverter, so bit 1 settles early. The clocks of the upper bits and
+* the upper match follow behind it.
 xi1 vdd vss o1 p1 budiv_div_inv
-xi2 vdd vss q2 qb2 budiv_div_inv
-xi3 vdd vss o3 p3 budiv_div_inv
-xi4 vdd vss q4 qb4 budiv_div_inv
-xi5 vdd vss o5 p5 budiv_div_inv
+xi1c vdd vss p1 o1c budiv_div_inv
+xi1d vdd vss o1c p1c budiv_div_inv
+xff2 vdd vss o1c rst rstb o2 budiv_div_tffu
+xff3 vdd vss o2 rst rstb o3 budiv_div_tffu
+xff4 vdd vss o3 rst rstb o4 budiv_div_tffu
+xff5 vdd vss o4 rst rstb o5 budiv_div_tffu
 
 * WORD SELECT
-* sel0 is the clk level at the last match: word_hi after a match with clk high, word_lo after one with clk low.
+* sel0 is the clk level at the last match: match_hi after a match with clk high, match_lo after one with clk low.
 * At a match the clk level equals bit 0 of the word in use, so the flop takes it from wb0, which is static.
-* en low sets sel0, so even N starts on word_hi and only ever matches on rising clk edges.
+* en low sets sel0, so even N starts on match_hi and only ever matches on rising clk edges.
 xsel vdd vss rstm wb0 en sel0 budiv_div_dff
-XMPS0 selb0 sel0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNS0 selb0 sel0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xw0 vdd vss sel0 selb0 word_hi0 word_lo0 w0 wb0 budiv_div_wsel
+XMPS0 selb0 sel0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNS0 selb0 sel0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xw0 vdd vss sel0 selb0 match_hi0 match_lo0 w0 wb0 budiv_div_wsel
+xw1 vdd vss sel0 selb0 match_hi1 match_lo1 l0 lb0 budiv_div_wsel
+xw2 vdd vss sel0 selb0 match_hi2 match_lo2 l1 lb1 budiv_div_wsel
+xw3 vdd vss sel0 selb0 match_hi3 match_lo3 force forceb budiv_div_wsel
+xw4 vdd vss sel0 selb0 match_hi4 match_lo4 u0 ub0 budiv_div_wsel
+xw5 vdd vss sel0 selb0 match_hi5 match_lo5 u1 ub1 budiv_div_wsel
+xw6 vdd vss sel0 selb0 match_hi6 match_lo6 u2 ub2 budiv_div_wsel
+xw7 vdd vss sel0 selb0 match_hi7 match_lo7 u3 ub3 budiv_div_wsel
 
-* COMPARE
-* A match W = word is found one input half-period early, as W = word - 1, and taken on the clk edge that makes W = word.
-* W = word - 1 has the clk bit opposite to w0 and count bits Q = (word - 1)/2 rounded down.
-* That is word_lo[6:1] for both words, since word_hi = word_lo + 1 and word_lo is odd whenever word_lo is in use.
-* So the count compare is static and word_hi[6:1] is left unconnected.
-xx1 vdd vss q0 qb0 word_lo1 x1 budiv_div_xnor
-xx2 vdd vss p1 o1 word_lo2 x2 budiv_div_xnor
-xx3 vdd vss q2 qb2 word_lo3 x3 budiv_div_xnor
-xx4 vdd vss p3 o3 word_lo4 x4 budiv_div_xnor
-xx5 vdd vss q4 qb4 word_lo5 x5 budiv_div_xnor
-xx6 vdd vss p5 o5 word_lo6 x6 budiv_div_xnor
+* UPPER COMPARE
+* d = the upper count bits equal the state's upper part less one, settled within the block of four periods
+xi2 vdd vss o2 p2 budiv_div_inv
+xi3 vdd vss o3 p3 budiv_div_inv
+xi4 vdd vss o4 p4 budiv_div_inv
+xi5 vdd vss o5 p5 budiv_div_inv
+xx2 vdd vss p2 o2 u0 x2 budiv_div_xnor
+xx3 vdd vss p3 o3 u1 x3 budiv_div_xnor
+xx4 vdd vss p4 o4 u2 x4 budiv_div_xnor
+xx5 vdd vss p5 o5 u3 x5 budiv_div_xnor
+XMPH1 hd x2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH2 hd x3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH3 hd x4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPH4 hd x5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNH1 hd x2 nh1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH2 nh1 x3 nh2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH3 nh2 x4 nh3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNH4 nh3 x5 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xih vdd vss hd hdd budiv_div_inv
 
-* MATCH TREE
-XMPA1 na x1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPA2 na x2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPA3 na x3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNA1 na x1 na1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNA2 na1 x2 na2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNA3 na2 x3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPB1 nb x4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB2 nb x5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPB3 nb x6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNB1 nb x4 nb1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNB2 nb1 x5 nb2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNB3 nb2 x6 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* qm = count bits equal word_lo[6:1]
-XMPP1 pp na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPP2 qm nb pp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNP1 qm na vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNP2 qm nb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* FALLING-EDGE ARMING
-* A latch open while clk is high holds qm and not w0, a falling-edge match, through the falling edge.
-* Being open for the whole high phase, it lets the count and compare settle as late as just before that edge.
+* UPPER MATCH
+* Both flops take the compare of the block before the state's block. hmba, taken on the edge that clocks bit 2,
+* is low through the state's block, and serves low pairs 2 and 3. hmbb, taken when bit 1 rises, is low from the
+* middle of the block before to the middle of the state's block, and serves low pairs 0 and 1. Either way the
+* upper match has settled two periods before the state, so only the low pair is left in the per-period decode.
+* force stands for the upper match when the state's upper part is zero.
+xhma vdd vss o1c hdd rst rstb hmba budiv_div_hff
+xhmb vdd vss p1c hdd rst rstb hmbb budiv_div_hff
+xhms vdd vss l1 lb1 hmba hmbb hmb hm budiv_div_wsel
+
+* LOW COMPARE
+* dec = the count equals the state, hm and both low bits, one period before the firing edge
+xi0a vdd vss q0 qb0 budiv_div_inv
+xi0b vdd vss q0 qb0 budiv_div_inv
+xx0 vdd vss q0 qb0 l0 x0 budiv_div_xnorf
+xx1 vdd vss p1 o1 l1 x1 budiv_div_xnorf
+XMPK1 decb x0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPK2 decb x1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPK3 decb hm pd1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPK4 pd1 force vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMNK1 decb x0 nd1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNK2 nd1 x1 nd2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNK3 nd2 hm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNK4 nd2 force vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPK5 dec decb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMNK5 dec decb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* HOLD AFTER A RISING-EDGE MATCH
+* hcb is low from a rising-edge match until the first falling clk edge after its reset pulse. It keeps both arms
+* clear while the count clears and while the next word's decode still sees the count of the last match.
+* It is set by a copy of the match's rising-edge stack, so a falling-edge match whose reset pulse outlasts the
+* low clk phase at ss_cold does not set it.
+XMNC1 hcb clk nc1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNC2 nc1 w0 nc2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNC3 nc2 qr2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPC1 hcb clk pc1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPC2 pc1 rq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPC3 hcb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* FALLING-EDGE ARM
+* A latch open while clk is high holds dec and not w0 through the falling edge that fires the match.
 * en low sets qlb, so ql is low and static while disabled.
-XMPQL1 qlb clkb pa1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPQL2 pa1 qm vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPQL3 pa1 wb0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNQL1 qlb clk na3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNQL2 na3 wb0 na4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNQL3 na4 qm vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPQL1 qlb clkb pa1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQL2 pa1 dec vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQL3 pa1 wb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQL6 pa1 hcb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNQL1 qlb clk na3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNQL2 na3 wb0 na4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNQL3 na4 dec na5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNQL4 na5 hcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQL4 qlb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPQL5 ql qlb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNQL5 ql qlb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPQL5 ql qlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNQL5 ql qlb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* RISING-EDGE ARM
+* The first latch, open while clk is high, holds dec and w0 through the falling edge, and the second, open while
+* clk is low, carries it to the rising edge that fires the match. Both are held clear from a match until the
+* next falling edge, while the count clears. The one state that can follow a match in that window is the cleared
+* count itself (N=2), which no decode reaches in time at ss_cold, so zhc = the match and a zero state arms it.
+* zb is low at N=2 only, whose word is match_hi and follows a rising-edge match. It is static.
+XMPZ1 nz3 match_hi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPZ2 zl match_hi2 nz3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNZ1 zl match_hi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ2 zl match_hi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPZ3 zb match_hi3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPZ6 zb zl vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ3 zb match_hi3 nz1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ6 nz1 zl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* zhc = not hcb and not zb, and zhcb its complement
+XMPZ4 pz1 hcb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMPZ5 zhc zb pz1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMNZ4 zhc hcb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNZ5 zhc zb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPZ7 zhcb zhc vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNZ7 zhcb zhc vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* zs is high at N=3 after a falling-edge match. Then the state to decode is the cleared count, one period after a
+* match that also changed the word, which the word select and decode do not reach in time at ss_cold.
+XMPZ8 nz4 match_lo1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPZ9 zll match_lo2 nz4 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNZ8 zll match_lo1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ9 zll match_lo2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPZ10 zlb match_lo3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPZ11 zlb zll vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ10 zlb match_lo3 nz5 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNZ11 nz5 zll vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPZ12 nz6 zlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPZ13 zs sel0 nz6 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNZ12 zs zlb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMNZ13 zs sel0 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMPR1 qr1b clkb pr1 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPR14 pr1 zhc pr3 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPR15 pr3 hcb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPR17 pr3 zs pr4 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPR2 pr4 dec vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPR3 pr4 w0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMNR1 qr1b clk nr1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR2 nr1 w0 nr2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNR3 nr2 dec nr5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNR15 nr1 zs nr5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNR4 nr5 hcb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNR11 nr1 zhc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR4 qr1b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* the second latch also takes zhc itself, which lasts past the falling edge while the reset pulse does
+XMPR5 qr2 clk pr2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR6 pr2 qr1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR16 pr2 zhcb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR5 qr2 clkb nr3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNR6 nr3 qr1b nr7 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNR14 nr7 zhcb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* cleared by the match's own latch while clk is high, and while disabled
+XMNR7 qr2 clk nr6 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNR12 nr6 rq vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNR13 qr2 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * MATCH
-* matchb = not (clk and w0 and qm, or clkb and wb0 and ql). Both edges enter nearest the output
+* matchb = not (clk and w0 and qr2, or clkb and wb0 and ql). Both edges enter nearest the output
 * through equal stacks, so rising- and falling-edge matches have the same latency.
-* The gate is level-sensitive, so qm may settle after clk rises. The rising-edge match then starts late and only
-* moves one frame edge, while the first flop's reset gate lets the next falling edge count through a late reset.
 XMNM1 matchb clk nm1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNM2 nm1 w0 nm2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNM3 nm2 qm vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNM3 nm2 qr2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNM4 matchb clkb nm4 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNM5 nm4 wb0 nm5 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNM6 nm5 ql vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPM1 pm1 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPM2 pm1 w0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPM3 pm1 qm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPM3 pm1 qr2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPM4 matchb clkb pm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPM5 matchb wb0 pm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPM6 matchb ql pm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * RESET PULSE
 * A NAND latch set by the match and cleared by its own output five inverters later, so the pulse
-* lasts the chain's delay even when the match ends first (it ends as soon as the compare sees a cleared bit).
+* lasts the chain's delay even when the match ends first (it ends when the reset clears the rising-edge arm or the word changes).
 XMPL1 rq matchb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPL2 rq rqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNL1 rq matchb nl1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -276,17 +417,17 @@ XMND4 d4 d3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.9
 XMPD5 rn d4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMND5 rn d4 vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 * rstm is the latch output, and clocks the output and word flops
-XMPM7 rstmb rq vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNM7 rstmb rq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPM7 rstmb rq vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNM7 rstmb rq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPM8 rstm rstmb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNM8 rstm rstmb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * rst = rstm or en low: it clears the counter on a match and holds it while en is low
-XMPR1 rst rstmb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMPR2 rst en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNR1 rst rstmb nr1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNR2 nr1 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR4 rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNR4 rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPR7 rst rstmb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPR8 rst en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR8 rst rstmb nr4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR9 nr4 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPR9 rstb rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR10 rstb rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT
 xfrm vdd vss rstm fq en fq budiv_div_dff
@@ -296,66 +437,109 @@ XMNO frame fq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68
 
 * WIRE LOADS
 XCW1 clk vss cparasitic c=3f
-XCW2 clkb vss cparasitic c=1.5f
+XCW2 clkb vss cparasitic c=2f
 XCW3 ck0 vss cparasitic c=1f
 XCW4 ng1 vss cparasitic c=0.3f
-XCW67 ng2 vss cparasitic c=0.3f
-XCW64 enb vss cparasitic c=0.5f
-XCW6 q0 vss cparasitic c=1f
-XCW7 o1 vss cparasitic c=1f
-XCW8 q2 vss cparasitic c=1f
-XCW9 o3 vss cparasitic c=1f
-XCW10 q4 vss cparasitic c=1f
-XCW11 o5 vss cparasitic c=1f
-XCW12 y0 vss cparasitic c=1f
-XCW13 y1 vss cparasitic c=1f
-XCW14 y2 vss cparasitic c=1f
-XCW15 y3 vss cparasitic c=1f
-XCW16 y4 vss cparasitic c=1f
-XCW17 y5 vss cparasitic c=0.5f
-XCW18 qb0 vss cparasitic c=0.5f
-XCW19 p1 vss cparasitic c=0.5f
-XCW20 qb2 vss cparasitic c=0.5f
-XCW21 p3 vss cparasitic c=0.5f
-XCW22 qb4 vss cparasitic c=0.5f
-XCW23 p5 vss cparasitic c=0.5f
-XCW24 na vss cparasitic c=1f
-XCW25 nb vss cparasitic c=1f
-XCW26 na1 vss cparasitic c=0.3f
-XCW27 na2 vss cparasitic c=0.3f
-XCW28 nb1 vss cparasitic c=0.3f
-XCW29 nb2 vss cparasitic c=0.3f
-XCW30 pp vss cparasitic c=0.3f
-XCW31 qm vss cparasitic c=1f
-XCW32 na4 vss cparasitic c=0.3f
-XCW33 gq vss cparasitic c=1f
-XCW34 gqb vss cparasitic c=0.5f
-XCW35 qlb vss cparasitic c=1f
-XCW36 ql vss cparasitic c=1f
-XCW65 pa1 vss cparasitic c=0.3f
-XCW66 na3 vss cparasitic c=0.3f
-XCW37 sel0 vss cparasitic c=1f
-XCW38 selb0 vss cparasitic c=1f
-XCW39 nm1 vss cparasitic c=0.3f
-XCW40 nm2 vss cparasitic c=0.3f
-XCW41 nm4 vss cparasitic c=0.3f
-XCW42 nm5 vss cparasitic c=0.3f
-XCW43 pm1 vss cparasitic c=0.5f
-XCW44 matchb vss cparasitic c=1f
-XCW58 rq vss cparasitic c=1f
-XCW59 rqb vss cparasitic c=0.5f
-XCW60 nl1 vss cparasitic c=0.3f
-XCW61 nl2 vss cparasitic c=0.3f
-XCW62 rstmb vss cparasitic c=1f
-XCW45 d1 vss cparasitic c=0.5f
-XCW46 d2 vss cparasitic c=0.5f
-XCW47 d3 vss cparasitic c=0.5f
-XCW48 d4 vss cparasitic c=0.5f
-XCW49 rn vss cparasitic c=0.5f
-XCW51 nr1 vss cparasitic c=0.3f
-XCW52 rst vss cparasitic c=3f
-XCW53 rstb vss cparasitic c=2f
-XCW55 rstm vss cparasitic c=2f
-XCW56 fq vss cparasitic c=1f
-XCW57 frame vss cparasitic c=3f
+XCW5 ng2 vss cparasitic c=0.3f
+XCW6 enb vss cparasitic c=0.5f
+XCW7 gq vss cparasitic c=1f
+XCW8 gqb vss cparasitic c=0.5f
+XCW9 q0 vss cparasitic c=1f
+XCW10 y0 vss cparasitic c=1f
+XCW11 o1 vss cparasitic c=1f
+XCW12 y1 vss cparasitic c=0.5f
+XCW13 p1 vss cparasitic c=1f
+XCW14 o1c vss cparasitic c=1.5f
+XCW15 o2 vss cparasitic c=1f
+XCW16 o3 vss cparasitic c=1f
+XCW17 o4 vss cparasitic c=1f
+XCW18 o5 vss cparasitic c=1f
+XCW19 sel0 vss cparasitic c=1f
+XCW20 selb0 vss cparasitic c=2f
+XCW21 w0 vss cparasitic c=1.5f
+XCW22 wb0 vss cparasitic c=1.5f
+XCW23 l0 vss cparasitic c=0.5f
+XCW24 l1 vss cparasitic c=0.5f
+XCW25 force vss cparasitic c=0.5f
+XCW26 u0 vss cparasitic c=0.5f
+XCW27 u1 vss cparasitic c=0.5f
+XCW28 u2 vss cparasitic c=0.5f
+XCW29 u3 vss cparasitic c=0.5f
+XCW30 p2 vss cparasitic c=0.5f
+XCW31 p3 vss cparasitic c=0.5f
+XCW32 p4 vss cparasitic c=0.5f
+XCW33 p5 vss cparasitic c=0.5f
+XCW34 hd vss cparasitic c=0.5f
+XCW35 nh1 vss cparasitic c=0.3f
+XCW36 nh2 vss cparasitic c=0.3f
+XCW37 nh3 vss cparasitic c=0.3f
+XCW38 hdd vss cparasitic c=0.5f
+XCW39 hmb vss cparasitic c=0.5f
+XCW84 hmba vss cparasitic c=0.5f
+XCW85 hmbb vss cparasitic c=0.5f
+XCW86 p1c vss cparasitic c=1f
+XCW40 hm vss cparasitic c=0.5f
+XCW41 qb0 vss cparasitic c=0.5f
+XCW42 decb vss cparasitic c=0.5f
+XCW43 pd1 vss cparasitic c=0.3f
+XCW44 nd1 vss cparasitic c=0.3f
+XCW45 nd2 vss cparasitic c=0.3f
+XCW46 dec vss cparasitic c=1f
+XCW47 hcb vss cparasitic c=0.5f
+XCW48 pc1 vss cparasitic c=0.3f
+XCW98 nc1 vss cparasitic c=0.3f
+XCW99 nc2 vss cparasitic c=0.3f
+XCW100 nz4 vss cparasitic c=0.3f
+XCW101 zll vss cparasitic c=0.3f
+XCW102 zlb vss cparasitic c=0.3f
+XCW103 nz5 vss cparasitic c=0.3f
+XCW104 nz6 vss cparasitic c=0.3f
+XCW105 zs vss cparasitic c=0.5f
+XCW106 pr4 vss cparasitic c=0.3f
+XCW49 qlb vss cparasitic c=1f
+XCW50 pa1 vss cparasitic c=0.3f
+XCW51 na3 vss cparasitic c=0.3f
+XCW52 na4 vss cparasitic c=0.3f
+XCW53 na5 vss cparasitic c=0.3f
+XCW54 ql vss cparasitic c=1f
+XCW55 qr1b vss cparasitic c=0.5f
+XCW56 pr1 vss cparasitic c=0.3f
+XCW57 nr1 vss cparasitic c=0.3f
+XCW58 nr2 vss cparasitic c=0.3f
+XCW59 qr2 vss cparasitic c=0.5f
+XCW87 zb vss cparasitic c=0.5f
+XCW88 nz1 vss cparasitic c=0.3f
+XCW89 nz3 vss cparasitic c=0.3f
+XCW95 zl vss cparasitic c=0.3f
+XCW96 zhcb vss cparasitic c=0.5f
+XCW97 nr7 vss cparasitic c=0.3f
+XCW90 pz1 vss cparasitic c=0.3f
+XCW91 zhc vss cparasitic c=0.5f
+XCW92 pr3 vss cparasitic c=0.3f
+XCW93 nr5 vss cparasitic c=0.3f
+XCW94 nr6 vss cparasitic c=0.3f
+XCW60 pr2 vss cparasitic c=0.3f
+XCW61 nr3 vss cparasitic c=0.3f
+XCW62 nm1 vss cparasitic c=0.3f
+XCW63 nm2 vss cparasitic c=0.3f
+XCW64 nm4 vss cparasitic c=0.3f
+XCW65 nm5 vss cparasitic c=0.3f
+XCW66 pm1 vss cparasitic c=0.5f
+XCW67 matchb vss cparasitic c=1f
+XCW68 rq vss cparasitic c=1f
+XCW69 rqb vss cparasitic c=0.5f
+XCW70 nl1 vss cparasitic c=0.3f
+XCW71 nl2 vss cparasitic c=0.3f
+XCW72 d1 vss cparasitic c=0.5f
+XCW73 d2 vss cparasitic c=0.5f
+XCW74 d3 vss cparasitic c=0.5f
+XCW75 d4 vss cparasitic c=0.5f
+XCW76 rn vss cparasitic c=0.5f
+XCW77 rstmb vss cparasitic c=1f
+XCW78 rstm vss cparasitic c=2f
+XCW79 nr4 vss cparasitic c=0.3f
+XCW80 rst vss cparasitic c=4f
+XCW81 rstb vss cparasitic c=3f
+XCW82 fq vss cparasitic c=1f
+XCW83 frame vss cparasitic c=3f
 .ends budiv_div
