@@ -39,9 +39,9 @@ cframe frame 0 20f
 .include $ROOT/spice/budiv_pll.spice
 
 * WORST START STATE
-* The count bits start at all ones (q high on negative-edge stages, o low on positive-edge ones), the
-* farthest state from a match, so start_ns shows that en clears the counter before it lets the VCO run.
-.ic v(xdut.xdiv.q0)={vdd} v(xdut.xdiv.o1)=0 v(xdut.xdiv.q2)={vdd} v(xdut.xdiv.o3)=0 v(xdut.xdiv.q4)={vdd} v(xdut.xdiv.o5)=0
+* The count bits start at all ones (q0 high, o low on the positive-edge stages above it), the farthest
+* state from a match, so start_ns shows that en clears the counter before it lets the VCO run.
+.ic v(xdut.xdiv.q0)={vdd} v(xdut.xdiv.o1)=0 v(xdut.xdiv.o2)=0 v(xdut.xdiv.o3)=0 v(xdut.xdiv.o4)=0 v(xdut.xdiv.o5)=0
 
 * The dynamic nodes of the detector and divider have no DC path while en is low, and without a
 * 1 TOhm shunt on every node the whole macro's operating point fails at ss_cold.

@@ -233,16 +233,19 @@ xff5 vdd vss o4 rst rstb o5 budiv_div_tffu
 * At a match the clk level equals bit 0 of the word in use, so the flop takes it from wb0, which is static.
 * en low sets sel0, so even N starts on match_hi and only ever matches on rising clk edges.
 xsel vdd vss rstm wb0 en sel0 budiv_div_dff
-XMPS0 selb0 sel0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNS0 selb0 sel0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xw0 vdd vss sel0 selb0 match_hi0 match_lo0 w0 wb0 budiv_div_wsel
-xw1 vdd vss sel0 selb0 match_hi1 match_lo1 l0 lb0 budiv_div_wsel
-xw2 vdd vss sel0 selb0 match_hi2 match_lo2 l1 lb1 budiv_div_wsel
-xw3 vdd vss sel0 selb0 match_hi3 match_lo3 force forceb budiv_div_wsel
-xw4 vdd vss sel0 selb0 match_hi4 match_lo4 u0 ub0 budiv_div_wsel
-xw5 vdd vss sel0 selb0 match_hi5 match_lo5 u1 ub1 budiv_div_wsel
-xw6 vdd vss sel0 selb0 match_hi6 match_lo6 u2 ub2 budiv_div_wsel
-xw7 vdd vss sel0 selb0 match_hi7 match_lo7 u3 ub3 budiv_div_wsel
+* two strong inverters drive the eight word bits, so that the next word settles within a period
+XMPS0 selb0 sel0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMNS0 selb0 sel0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMPS1 sel1 selb0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMNS1 sel1 selb0 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xw0 vdd vss sel1 selb0 match_hi0 match_lo0 w0 wb0 budiv_div_wsel
+xw1 vdd vss sel1 selb0 match_hi1 match_lo1 l0 lb0 budiv_div_wsel
+xw2 vdd vss sel1 selb0 match_hi2 match_lo2 l1 lb1 budiv_div_wsel
+xw3 vdd vss sel1 selb0 match_hi3 match_lo3 force forceb budiv_div_wsel
+xw4 vdd vss sel1 selb0 match_hi4 match_lo4 u0 ub0 budiv_div_wsel
+xw5 vdd vss sel1 selb0 match_hi5 match_lo5 u1 ub1 budiv_div_wsel
+xw6 vdd vss sel1 selb0 match_hi6 match_lo6 u2 ub2 budiv_div_wsel
+xw7 vdd vss sel1 selb0 match_hi7 match_lo7 u3 ub3 budiv_div_wsel
 
 * UPPER COMPARE
 * d = the upper count bits equal the state's upper part less one, settled within the block of four periods
@@ -292,10 +295,10 @@ XMPK5 dec decb vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3
 XMNK5 dec decb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * HOLD AFTER A RISING-EDGE MATCH
-* hcb is low from a rising-edge match until the first falling clk edge after its reset pulse. It keeps both arms
-* clear while the count clears and while the next word's decode still sees the count of the last match.
+* hcb is low from a rising-edge match until the first falling clk edge after its reset pulse. It keeps the
+* rising-edge arm clear while the count clears and passes through states of the word in use.
 * It is set by a copy of the match's rising-edge stack, so a falling-edge match whose reset pulse outlasts the
-* low clk phase at ss_cold does not set it.
+* low clk phase at ss_cold does not set it, and N=3 can arm in the high phase that follows.
 XMNC1 hcb clk nc1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNC2 nc1 w0 nc2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNC3 nc2 qr2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -306,14 +309,21 @@ XMPC3 hcb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 * FALLING-EDGE ARM
 * A latch open while clk is high holds dec and not w0 through the falling edge that fires the match.
 * en low sets qlb, so ql is low and static while disabled.
+* hab is low from any match until the first falling clk edge after its reset pulse, and clears this arm in the
+* high clk phase after a falling-edge match, before the next word's decode has settled, so the first flop
+* counts the next falling edge.
+XMNC4 hab rq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPC4 hab clk pc2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPC5 pc2 rq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPC6 hab en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPQL1 qlb clkb pa1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQL2 pa1 dec vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQL3 pa1 wb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPQL6 pa1 hcb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPQL6 pa1 hab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNQL1 qlb clk na3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNQL2 na3 wb0 na4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNQL3 na4 dec na5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNQL4 na5 hcb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNQL4 na5 hab vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPQL4 qlb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPQL5 ql qlb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNQL5 ql qlb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -396,7 +406,8 @@ XMPM6 matchb ql pm1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * RESET PULSE
 * A NAND latch set by the match and cleared by its own output five inverters later, so the pulse
-* lasts the chain's delay even when the match ends first (it ends when the reset clears the rising-edge arm or the word changes).
+* lasts the chain's delay even when the match ends first. The match ends when the pulse clears the rising-edge
+* arm or the word changes. rq and rqb, the latch itself, clear the first two flops two gates ahead of rst.
 XMPL1 rq matchb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPL2 rq rqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNL1 rq matchb nl1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -487,6 +498,9 @@ XCW45 nd2 vss cparasitic c=0.3f
 XCW46 dec vss cparasitic c=1f
 XCW47 hcb vss cparasitic c=0.5f
 XCW48 pc1 vss cparasitic c=0.3f
+XCW107 hab vss cparasitic c=0.5f
+XCW108 pc2 vss cparasitic c=0.3f
+XCW109 sel1 vss cparasitic c=2f
 XCW98 nc1 vss cparasitic c=0.3f
 XCW99 nc2 vss cparasitic c=0.3f
 XCW100 nz4 vss cparasitic c=0.3f
