@@ -1,6 +1,6 @@
 budiv divider maximum bench
 
-.param ratio=33
+.param ratio=13
 * the input frequency is stepped by the control section over the grid below
 .param fin=1e9
 .param ten=3n
@@ -56,7 +56,8 @@ cframe frame 0 20f
 save v(frame) v(en) v(vdd) v(nratio)
 
 * GRID
-* Each frequency runs from enable through five matches, which give two whole frame periods.
+* Each frequency runs from enable through seven matches. As in the divider bench the first frame rise leaves
+* the output flop's reset state, so the two periods after the second rise are measured.
 * fmax_mhz is the highest frequency of the grid up to which every point counts right, and 0 when the
 * first fails, so a divider that stalls or miscounts at the bottom of the grid always fails.
 * The state between runs is kept in shell variables, since each run makes new vector plots.
@@ -66,9 +67,8 @@ foreach fhz 1.0e9 1.1e9 1.2e9
   if $failed = 0
     alterparam fin = $fhz
     reset
-    op
-    let tstop = 3e-9 + (2.5*v(nratio) + 4)/$fhz
-    tran 5p $&tstop 0 10p
+    let tstop = 3e-9 + (3.5*@vratio[dc] + 4)/$fhz
+    tran 10p $&tstop 0 20p
     let vhalf = v(vdd)[0]/2
     let ratio = v(nratio)[0]
     meas tran t_en when v(en)=vhalf rise=1
@@ -81,12 +81,12 @@ foreach fhz 1.0e9 1.1e9 1.2e9
     let up = above[1,npts-1]*(1 - above[0,npts-2])*after[1,npts-1]
     let rises = mean(up)*length(up)
     let good = 0
-    if rises > 2.5
-      meas tran r1 when v(frame)=vhalf rise=1 td=t_en
+    if rises > 3.5
       meas tran r2 when v(frame)=vhalf rise=2 td=t_en
       meas tran r3 when v(frame)=vhalf rise=3 td=t_en
-      let e1 = abs((r2 - r1)*$fhz - ratio)
-      let e2 = abs((r3 - r2)*$fhz - ratio)
+      meas tran r4 when v(frame)=vhalf rise=4 td=t_en
+      let e1 = abs((r3 - r2)*$fhz - ratio)
+      let e2 = abs((r4 - r3)*$fhz - ratio)
       if e1 < 0.01
         if e2 < 0.01
           let good = 1
