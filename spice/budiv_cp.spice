@@ -18,7 +18,6 @@ XMIE2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 * Every NMOS on ib_cp is 8 um long, for matching and so the sinks keep a low overdrive at 0.3 V.
 XMBD1 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMBD2 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMBOFF ib_cp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * BAND GATE
 * Every sink that sets the pump current has a twin on ib_band, which follows ib_cp with band high and is
@@ -79,12 +78,8 @@ XMDNRB sdr ib_band vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=4
 XCC vbal cz cap_cmim w=36.5u l=36.5u
 XRZ cz x vss rppd w=0.5u l=100u b=0
 
-* DISABLE
-* With en low the balancer has no bias, so vbal is pulled to vdd to keep the trim PMOS off
-XMVOFF vbal en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
 * PRESET
-* With en low the pump has no bias and out is pulled to about 0.42 vdd
+* With en low out is pulled to about 0.42 vdd
 XMPH ptop en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRT ptop pmid vss rppd w=0.5u l=67u b=0
 XRB pmid vss vss rppd w=0.5u l=48u b=0
