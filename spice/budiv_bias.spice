@@ -1,8 +1,8 @@
 .subckt budiv_bias vdd vss ibias en ib_cp ib_vco
 
 * ENABLE
-* The mirrors run while en is low, so the pump is at its operating point when en rises. Its long
-* mirror gates take 250 to 800 ns to charge from vss on 10 uA. Only the VCO's output is switched off.
+* The mirrors and ib_cp run while en is low, so the pump is at its operating point when en rises.
+* Its long mirror gates would take 250 to 800 ns to charge from vss on 10 uA. Only ib_vco is switched off.
 XMPI enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNI enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

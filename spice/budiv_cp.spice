@@ -15,6 +15,7 @@ XMIE2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 
 * BIAS DIODE
 * ib_cp always runs in the same two units, so a sink mirrors it at the same gate voltage in both bands.
+* ib_cp also runs while en is low, so the balancer and every mirror are settled when en rises.
 * Every NMOS on ib_cp is 8 um long, for matching and so the sinks keep a low overdrive at 0.3 V.
 XMBD1 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMBD2 ib_cp ib_cp vss vss sg13_lv_nmos w=12u l=8u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
