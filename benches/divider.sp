@@ -120,7 +120,7 @@ else
 end
 
 * DUTY
-* the measured period farthest from 50%, zero when its edges are missing
+* the measured period farthest from 50%
 let duty_pct = 0
 if r4 > 0
   let d2 = 100*(f2 - r2)/(r3 - r2)
@@ -149,7 +149,11 @@ if r4 > 0
   let div_power_uw = -idiv*v(vdd)[0]*1e6
 end
 
-print ratio_error ratio_mean_error duty_pct reset_ps div_power_uw
+print ratio_error ratio_mean_error
+* figures whose edges are missing are left out, so their rows fail as unmeasured
+if r4 > 0
+  print duty_pct reset_ps div_power_uw
+end
 .endc
 
 .end
