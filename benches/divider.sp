@@ -59,6 +59,8 @@ rrefl refl 0 10k
 xpfd vdd 0 refl frame en up upb dn dnb budiv_pfd
 cframe frame 0 20f
 
+* KLU at reltol 1e-3 left every figure of a tight run at tt, N=9 within 0.1 ps
+.option reltol=1e-3 klu
 .tran 2p {tstop} 0 5p
 
 .control
