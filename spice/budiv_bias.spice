@@ -17,8 +17,10 @@ XMN1 pgate ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMP0 pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=6.68u pd=4.34u
 XMP1 ib_cp pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=6.68u pd=4.34u
 XMP2 pv pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=0.68p ps=6.68u pd=4.34u
-* VCO switch, under 10 mV drop
-XMSV ib_vco enb pv vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* VCO switch, two 4 um fingers. ib_vco sits near 0.45 V, so the switch has little gate drive at ss_cold,
+* and a single 2 um device took 0.1% off the VCO's top frequency there.
+XMSV1 ib_vco enb pv vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSV2 ib_vco enb pv vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE LOADS
 * bias lines run across the macro to the pump and the VCO
