@@ -47,9 +47,9 @@ XMLV5 ib_vco5 ib_vco5 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 vclk clk0 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rref clk0 ref 50
 rfb clk0 fb 50
-* The detectors stay in reset for the first microsecond, so every balancer settles before the first
-* pulse and no figure depends on where the operating point left it.
-vena ena0 0 pwl(0 0 990n 0 990.1n {vdd})
+* The detectors stay in reset for the first 270 ns. The pump starts from a converged operating point,
+* and a run that waited 1 us gave the same figures.
+vena ena0 0 pwl(0 0 270n 0 270.1n {vdd})
 rena ena0 ena 50
 xpfd vdd 0 ref fb ena upa upba dna dnba budiv_pfd
 vouta outa 0 0.3
@@ -66,9 +66,9 @@ XMLV6 ib_vco6 ib_vco6 0 0 sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u
 
 * UP TURN-ON
 * a 2 ns up pulse with dn held off, to set against the reset pulse
-vupt upt0 0 pulse(0 {vdd} 1100n 100p 100p 2n 1u)
+vupt upt0 0 pulse(0 {vdd} 380n 100p 100p 2n 1u)
 rupt upt0 upt 50
-vupbt upbt0 0 pulse({vdd} 0 1100n 100p 100p 2n 1u)
+vupbt upbt0 0 pulse({vdd} 0 380n 100p 100p 2n 1u)
 rupbt upbt0 upbt 50
 voutt outt 0 0.5
 xcpt vdd 0 upt upbt 0 vdd band en ib_cp4 outt budiv_cp
@@ -119,21 +119,21 @@ let idn_ua = idn[20]*1e6
 print mismatch_pct iup_ua idn_ua
 
 * ALIGNED EDGES
-* The last full cycle is measured, from the reference edge at 1085 ns. Every measure below that
+* The last full cycle is measured, from the reference edge at 365 ns. Every measure below that
 * finds no edge leaves its vector undefined, so the print fails and the run fails with it.
-tran 50p 1130n 1000n
+tran 50p 410n 280n
 let half = v(vdd)[0]/2
-meas tran up_rise when v(upa)=$&half rise=1 from=1080n
-meas tran up_fall when v(upa)=$&half fall=1 from=1080n
-meas tran dn_rise when v(dna)=$&half rise=1 from=1080n
-meas tran dn_fall when v(dna)=$&half fall=1 from=1080n
+meas tran up_rise when v(upa)=$&half rise=1 from=360n
+meas tran up_fall when v(upa)=$&half fall=1 from=360n
+meas tran dn_rise when v(dna)=$&half rise=1 from=360n
+meas tran dn_fall when v(dna)=$&half fall=1 from=360n
 let reset_ps = (min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12
 print reset_ps
 
 * NET CHARGE
 * over one cycle at each end of the range, and the larger of the two with its sign
-meas tran qlow integ i(vouta) from=1083n to=1123n
-meas tran qhigh integ i(vouth) from=1083n to=1123n
+meas tran qlow integ i(vouta) from=363n to=403n
+meas tran qhigh integ i(vouth) from=363n to=403n
 let qnet_low_fc = qlow*1e15
 let qnet_high_fc = qhigh*1e15
 let qnet_fc = qnet_low_fc
@@ -144,8 +144,8 @@ print qnet_low_fc qnet_high_fc qnet_fc
 
 * IDLE CURRENT
 * mean current into vctrl from 10 to 38 ns after the pulse, at each end of the range, and the larger with its sign
-meas tran ilow avg i(vouta) from=1095n to=1123n
-meas tran ihigh avg i(vouth) from=1095n to=1123n
+meas tran ilow avg i(vouta) from=375n to=403n
+meas tran ihigh avg i(vouth) from=375n to=403n
 let idle_low_na = ilow*1e9
 let idle_high_na = ihigh*1e9
 let idle_na = idle_low_na
@@ -156,24 +156,24 @@ print idle_low_na idle_high_na idle_na
 
 * SETTLING
 * drift of each balancer's output over the measured cycle
-meas tran vbal_low_a find v(xcpa.vbal) at=1083n
-meas tran vbal_low_b find v(xcpa.vbal) at=1123n
-meas tran vbal_high_a find v(xcph.vbal) at=1083n
-meas tran vbal_high_b find v(xcph.vbal) at=1123n
+meas tran vbal_low_a find v(xcpa.vbal) at=363n
+meas tran vbal_low_b find v(xcpa.vbal) at=403n
+meas tran vbal_high_a find v(xcph.vbal) at=363n
+meas tran vbal_high_b find v(xcph.vbal) at=403n
 let settle_mv = max(abs(vbal_low_b-vbal_low_a),abs(vbal_high_b-vbal_high_a))*1e3
 print settle_mv
 
 * UP TURN-ON
 * from the up gate's half level to 90% of the held up current at 0.5 V
 let on_level = 0.9*dc2.iup_mid
-meas tran upt_rise when v(upt)=$&half rise=1 from=1090n
-meas tran upt_on when i(voutt)=$&on_level rise=1 from=1090n
+meas tran upt_rise when v(upt)=$&half rise=1 from=370n
+meas tran upt_on when i(voutt)=$&on_level rise=1 from=370n
 let up_on_ps = (upt_on-upt_rise)*1e12
 print up_on_ps
 
 * DISABLED
-meas tran upo_max max v(upo) from=1000n to=1130n
-meas tran dno_max max v(dno) from=1000n to=1130n
+meas tran upo_max max v(upo) from=280n to=410n
+meas tran dno_max max v(dno) from=280n to=410n
 let pfd_off_mv = max(upo_max,dno_max)*1e3
 print pfd_off_mv
 .endc
