@@ -181,7 +181,8 @@ Balancer latch at ff_hot
 Balancer phase margin at the fast corners
   After that fix the margin was 37 to 38 degrees at ff, because the vbal pole
   sat near 20 MHz. The capacitor on x was raised from 30 by 30 um to 45 by
-  45 um, and the least margin is now 56.9 degrees (loops bench, CI run).
+  45 um, and the least margin was then 56.9 degrees (loops bench, CI run).
+  The two-stage balancer that replaced it keeps at least 92.6 degrees.
 
 Keep current that can neither settle nor match
   With 1 uA of keep current the up mirror still sourced 274 nA 8 ns after
@@ -234,6 +235,32 @@ Net charge with aligned edges (open)
   when a pulse starts. In lock this is about 1.7 ns of static phase offset
   at 0.3 V and a spike on C2 each cycle. A dump node held at vctrl's level
   by a buffer would remove it, and has not been tried.
+
+Slow start after enable
+  With the pump's bias shut off while en was low, the up current came within
+  2% of its settled value only 994 to 1223 ns after en rose, and overshot by
+  up to 7% near 1 us in band 1. The down current took 249 to 790 ns (a start
+  transient at tt, schematic). The long gates on ib_cp charged from vss on
+  10 uA, and the balancer then slewed x and vbal through its 2 pF Miller
+  capacitor on about 1 uA, so presetting vbal alone could not help. In the
+  lock bench the up current ran about 30% low through the first cycles, and
+  N=12 settled in 41 cycles at ss_cold and ff_hot. The bias block now keeps
+  the ib_cp leg and the pump biased while en is low, and switches off only
+  ib_vco. The new cpstart bench gives 0.2 to 35 ns from en (its band 0
+  figures are a glitch of about 3% when the VCO's switch turns on), against
+  no value on the old netlist, whose currents still drift 1 us after en.
+  The lock bench then gives 39 cycles at ss_cold (lock bench, schematic,
+  with the new divider and VCO floor). The cost is about 121 uA in band 0
+  and 173 uA in band 1 at tt while en is low, against 40 uA before, where
+  the plan's bias block draws nothing. A preset that starts the pump at its
+  operating point without bias while disabled has not been tried.
+
+VCO switch in the bias block
+  A 2 um PMOS in series between the VCO's output mirror and ib_vco, which
+  sits near 0.45 V, dropped 231 mV at ss_cold for lack of gate drive, and the
+  low band's top read 419.95 MHz against the 420 MHz margin (vco bench,
+  schematic). A switch on the supply side dropped 11 mV but gave 410.0 MHz.
+  Two 4 um fingers give 420.44 MHz.
 
 VCO
 ---
