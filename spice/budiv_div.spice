@@ -61,12 +61,12 @@ XMP3 o y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 XMN3A o ck c vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN3B c y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPR o rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPR2 o rqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XCW1 x vss cparasitic c=0.5f
 XCW2 y vss cparasitic c=1f
 XCW3 b vss cparasitic c=0.3f
 XCW4 a vss cparasitic c=0.3f
 XCW5 c vss cparasitic c=0.3f
-XMPR2 o rqb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends budiv_div_tffp
 
 * OUTPUT AND WORD FLOP
