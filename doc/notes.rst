@@ -142,13 +142,70 @@ Retimed match (third to eighth attempts)
   macro, and divider_count, divider_duty and divider_duty_samples stay in
   ``signoff/pending``.
 
+Upper compare registered a block ahead (ninth attempt)
+  The ninth attempt takes the long ripple out of the per-period path. The
+  count splits into the low pair (bits 0 and 1) and the upper four bits,
+  which change only when bit 1 falls. The state to decode is one period
+  before the firing edge, S = floor(word / 2) - 1, and the control logic
+  packs for each word its clock-edge bit, the low pair of S, a force bit
+  for an upper part of 0, and the upper part less one (match_hi and
+  match_lo, eight bits each). Flops clocked by the counter compare the
+  upper bits with that word a whole block early, so the per-period decode
+  is only the low pair, the registered upper match and the clock phase.
+  Six faults were met and mended on the way (divider bench, schematic).
+
+  - One upper-match flop on bit 2's edge counted N=9 at tt but gave no frame
+    edge at ss_cold. Bit 1 settled 0.47 to 0.54 ns after the falling edge,
+    the upper match 0.84 to 0.92 ns and the decode 1.15 ns. Two upper-match
+    flops now take the same compare, one clocked at the block's end for a
+    low pair of 2 or 3 and one when bit 1 rises for 0 or 1, so the upper
+    match settles at least two periods before its state.
+  - N=10 counted 12 at ss_cold and N=2 and 3 gave no edges, because the
+    path from the match through the reset latch to the first flop took
+    454 ps, and q0 cleared after the next falling edge. The first flop's
+    reset gate now takes the reset latch directly, two gates earlier, and
+    bit 1 is cleared from the latch's complement so that it never clears
+    after bit 0.
+  - Bit 1 rose 610 ps after the falling edge, after its clock pulse had
+    ended, because its load had doubled. Its output devices are wider and
+    it drives one inverter.
+  - At N=2 the cleared count reached the decode about 770 ps after the match
+    against a 588 ps half period. A static N=2 flag arms both rising-edge
+    latches through the post-match hold.
+  - At N=3 a hold set by the reset pulse outlasted the low phase after a
+    falling-edge match. The rising arm's hold is now set only by a copy of
+    the rising-match stack, and a static N=3 flag arms the rising latch in
+    the high phase after the falling match.
+  - N=9 counted 10 at ss_cold, because the word select after a falling
+    match took 1.12 ns and the falling arm stayed set for an extra period.
+    A separate hold clears the falling arm after any match, and two strong
+    inverters drive the word select.
+
+  The divider now counts N=2, 3, 9, 10 and 63 at 850 MHz at every corner,
+  with duty at N=9 and 10 from 50.21 to 50.87% and 50.40 and 50.87% at
+  ss_cold. N=9 over 20 samples at ss_hot gives 50.42 to 50.69%. The reset
+  pulse is 227 to 229 ps at ff_cold and still clears every flop. The
+  divider takes 200 uW at N=9 and 166 uW at N=10 at tt, within the plan's
+  250 uW, but 420 uW at N=2 and 351 uW at N=3, where the reset runs every
+  one or two periods. Duty at N=2 is 54.2% at ss_cold, because the output
+  flop's rise and fall delays differ. It is not a locked row, but the ratio
+  sweep judges duty at every ratio.
+
+Divider maximum at N=13
+  The divmax bench counts N=2, 3 and 13 on a grid of 1000, 1100 and
+  1200 MHz. At ss_cold N=2 holds to 1100 MHz, but N=13 miscounts at
+  1000 MHz. Bit 1 settles 414 ps after the falling edge and the low pair's
+  decode needs 430 ps more (inverter 147 ps, transmission gate 60 ps,
+  decode gate and inverter 224 ps), so the arming latch misses a 1000 ps
+  period. The low pair's decode is the next path to speed up.
+
 Divider maximum bench
   A bench that bisects the input frequency from 500 to 1500 MHz over five
   dividers at N=2, 3, 32, 33 and 63 in one deck took about 10 minutes for
   its first point at one corner, against a budget of 10 minutes for the
   whole bench, and it timed the first frame period after enable, which the
-  first-cut divider does not hold steady. It is not in the project. The
-  divider's maximum stays a pending row.
+  first-cut divider does not hold steady. It was dropped for the divmax
+  bench's fixed grid of three frequencies.
 
 Pump
 ----
