@@ -18,8 +18,8 @@ ref -----> |  PFD  |-----> |   CP   |---+-->|   VCO   |---------->| clkbuf |--->
       |                       ^ band   |R|     ^ band, en   |
       |                       |        +-+                  v
       |  frame  +-----------------+    |C1  C2    +--------------------+
-      +---------|  50%-duty /N    |<---+---||----|  word_hi = N + 1   |
-frame <---------|  TSPC divider   |<-- clk_vco   |  word_lo = N       |<--- ratio[5:0]
+      +---------|  50%-duty /N    |<---+---||----|  match words from  |
+frame <---------|  TSPC divider   |<-- clk_vco   |  N + 1 and N       |<--- ratio[5:0]
                 |  en resets it   |<-- en        |  control logic     |
                 +-----------------+              +--------------------+
 ```
@@ -29,7 +29,11 @@ through the second-order filter, and the VCO feeds the divider directly and
 the clk pin through its own buffer. The divider is a ripple counter of
 negative-edge TSPC toggle flops with a custom compare. It compares N + 1 after
 a match taken with the clock high and N after one taken with the clock low,
-so each half of frame is exactly N input half-periods at odd N too.
+so each half of frame is exactly N input half-periods at odd N too. Each
+match is decoded one input period before its edge from the low pair of count
+bits and an upper-bit compare that flops clocked by the counter register a
+whole block of four periods early, so the long ripple never sits in the
+per-period path.
 
 Results
 -------
@@ -127,14 +131,14 @@ Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| budiv_bias | spice/budiv_bias.spice | mirrors ibias to the pump and the VCO converter, no current while en is low |
+| budiv_bias | spice/budiv_bias.spice | mirrors ibias to the pump and the VCO converter. The pump's leg stays biased while en is low, so the pump starts at its operating point, and only the VCO's current is switched off |
 | budiv_pfd | spice/budiv_pfd.spice | two TSPC flops, reset pulse set by the pump's turn-on, held in reset while en is low |
 | budiv_cp | spice/budiv_cp.spice | static up and down currents steered to vctrl or away from it, 12 uA doubled by band through twin sinks, two-stage complementary-input balancer on a trim PMOS |
 | budiv_lf | spice/budiv_lf.spice | 20 kOhm rppd, 18 pF in three cap_cmim plates, about 0.2 pF in total on vctrl |
 | budiv_vco | spice/budiv_vco.spice | threshold-referenced full-scale current, two rppd-degenerated pairs and a high-band step pair, five starved inverters, floor current, level restorer |
 | budiv_clkbuf | spice/budiv_clkbuf.spice | clk pin driver |
 | budiv_div | spice/budiv_div.spice | the 50%-duty divider |
-| budiv_ctrl | rtl/budiv_ctrl.sv | word_hi = N + 1 and word_lo = N, synthesised to the kit's standard cells |
+| budiv_ctrl | rtl/budiv_ctrl.sv | the divider's match words match_hi (from N + 1) and match_lo (from N), synthesised to the kit's standard cells |
 | budiv_pll | spice/budiv_pll.spice | the top level, which only connects the blocks |
 
 Use
@@ -172,9 +176,11 @@ Benches
 | lock | `python3 -m budiv.lock` around ngspice | settle_cycles, power_mw, ripple_mv, kvco_ghz_v and icp_up_ua, icp_dn_ua at the lock point, and the start state |
 | vco | deck | f_bottom_mhz, f_top_mhz, Kvco at 300 and 800 MHz, f_ceiling_mhz, duty_pct, power |
 | cp | deck | mismatch_pct, idle_na on vctrl between pulses, qnet_fc with up and dn aligned, leak_pa on vctrl, reset_ps, settle_mv |
+| cpstart | deck | start_ns, the time from en until the up and down currents stay within 2% of their settled values |
 | loops | deck | pm_deg and dc_gain_db of the pump's current balancer (Tian's injection) |
 | startup | deck | start_ns from en |
 | divider | deck | ratio_error, duty_pct, reset_ps at 850 MHz |
+| divmax | deck | fmax_mhz, the highest of 1000, 1100 and 1200 MHz up to which the divider counts N=2, 3 and 13 |
 | enable | `python3 -m budiv.enable` around ngspice | lock_from_enable_us and peak_mhz from enable with vctrl at its preset, recorded, not a row |
 
 The lock bench finds the locked control voltage and Kvco there from two
