@@ -460,6 +460,14 @@ Lock from enable at the slow corners
   (preset 0.434 V). Both need a divider whose maximum lies above the VCO's
   ceiling at every corner.
 
+  With the ninth divider and the pump that starts biased, the same run
+  settles in 2.02 us at ss_hot (peak 899.7 MHz). At ss_cold it still did
+  not settle within 90 reference cycles. The VCO started near 874 MHz,
+  above its 846 MHz top at 0.75 V, and frame ran at a period of 38.9 ns
+  against 40 ns, so the divider divided by about 34 at that input (enable
+  bench, schematic). N=32 at the VCO's ceiling at ss_cold is beyond the
+  divider's maximum there, which the divmax bench also finds at N=13.
+
 Lock bench
 ----------
 
