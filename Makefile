@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl lock test pytest signoff sweep crossings rules clean
+.PHONY: all ctrl layout lock test pytest signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -18,6 +18,18 @@ build/ctrl/budiv_ctrl.json: rtl/budiv_ctrl.sv scripts/synth_ctrl.ys build/ctrl/t
 
 build/ctrl/budiv_ctrl.spice: build/ctrl/budiv_ctrl.json scripts/ctrl_netlist.py
 	python3 scripts/ctrl_netlist.py $< $(KIT_CELLS)/spice/sg13g2_stdcell.spice budiv_ctrl $@
+
+# LAYOUT
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/budiv_div.gds
+
+# Magic reads its script from stdin after an error, so stdin is closed and a missing GDS fails the target.
+build/layout/budiv_div.gds: layout/budiv_div.tcl layout/budiv_cells.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && LAYOUT_GDS=budiv_div.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/budiv_div.tcl </dev/null >magic.log 2>&1
+	test -s $@
 
 # MAIN JOB
 lock: ctrl

@@ -15,6 +15,7 @@ namespace eval budiv {
     variable devices {}
     variable cursor 0
     variable pins {}
+    variable pin_places {}
 }
 
 proc budiv::um {nm} {
@@ -407,8 +408,18 @@ proc budiv::label_ports {layout ports} {
     }
 }
 
+# A port's label goes on its track above a chosen device, or else at the track's left end
+proc budiv::pin_at {net x} {
+    variable pin_places
+    dict set pin_places $net $x
+}
+
 proc budiv::pin_place {net key} {
     variable pins
+    variable pin_places
+    if {[dict exists $pin_places $net]} {
+        return [dict get $pin_places $net]
+    }
     foreach pin $pins {
         if {[lindex $pin 0] eq $net} {
             return [expr {[lindex $pin 1] + 400}]
