@@ -3,19 +3,18 @@
 # and tracks are ours, because the generator's own Via1 on a narrow device lands 0.08 um from its gate pad (M2.b).
 
 namespace eval budiv {
-    variable vdd_rail {500 1300}
-    variable vss_rail {-1300 -500}
-    variable p_bottom 1900
-    variable n_top -1900
     variable pitch 1300
     variable column 420
-    variable track 440
-    variable link 440
+    variable track 600
     variable cell_gap 400
     variable devices {}
     variable cursor 0
     variable pins {}
     variable pin_places {}
+    variable p_floor 0
+    variable n_ceiling -1300
+    variable vdd_rail {}
+    variable vss_rail {}
 }
 
 proc budiv::um {nm} {
@@ -32,7 +31,7 @@ proc budiv::supply {net} {
 }
 
 # DEVICE CELLS
-# One generated cell for each type, width and choice of contacts
+# One generated cell for each type and width, with its gate pad on the channel's side
 
 proc budiv::device_cell {type w} {
     variable made
@@ -41,9 +40,9 @@ proc budiv::device_cell {type w} {
         return $made($key)
     }
     if {$type eq "pmos"} {
-        set contacts {topc 1 botc 0}
-    } else {
         set contacts {topc 0 botc 1}
+    } else {
+        set contacts {topc 1 botc 0}
     }
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type budiv_tmp w $w l 0.13 nf 1 m 1 {*}$contacts guard 0 full_metal 1 \
@@ -60,7 +59,6 @@ proc budiv::device_cell {type w} {
 
 proc budiv::device {type name d g s w} {
     variable devices
-    variable cursor
     variable pitch
     dict set device type $type
     dict set device name $name
@@ -119,19 +117,34 @@ proc budiv::contact_x {w} {
     return [expr {round($w * 1000) < 300 ? 285 : 255}]
 }
 
+# Towards the channel: down from the PMOS row, up from the NMOS row
+proc budiv::toward {device} {
+    return [expr {[dict get $device type] eq "pmos" ? -1 : 1}]
+}
+
+# Devices line up on the channel's side, so that columns are no longer than their device
 proc budiv::active_span {device} {
-    variable p_bottom
-    variable n_top
+    variable p_floor
+    variable n_ceiling
     set h [active_height [dict get $device w]]
     if {[dict get $device type] eq "pmos"} {
-        return [list $p_bottom [expr {$p_bottom + $h}]]
+        return [list $p_floor [expr {$p_floor + $h}]]
     }
-    return [list [expr {$n_top - $h}] $n_top]
+    return [list [expr {$n_ceiling - $h}] $n_ceiling]
+}
+
+# Near is the rail's side of the active area, far the channel's
+proc budiv::edges {device} {
+    lassign [active_span $device] bottom top
+    if {[toward $device] < 0} {
+        return [list $top $bottom]
+    }
+    return [list $bottom $top]
 }
 
 proc budiv::origin_offset {device} {
     set offset [expr {round([dict get $device w] * 1000) < 300 ? 135 : 95}]
-    return [expr {[dict get $device type] eq "pmos" ? -$offset : $offset}]
+    return [expr {-[toward $device] * $offset}]
 }
 
 # Each terminal's column: drain left, gate centre, source right. A supply terminal has none.
@@ -142,14 +155,16 @@ proc budiv::columns {device} {
     foreach {terminal dx} [list d -$column g 0 s $column] {
         set net [dict get $device $terminal]
         if {![supply $net]} {
-            lappend found [list $net [expr {$x + $dx}] [dict get $device type] $terminal]
+            lappend found [list $net [expr {$x + $dx}] $device $terminal]
         }
     }
     return $found
 }
 
 # DRAW ONE DEVICE
-# The via of a source or drain sits on the rail side, so its column passes the gate pad at 0.22 um.
+# The via of a source or drain sits on the rail side, so its column passes the gate pad at 0.22 um. PMOS columns
+# are Metal2 and NMOS columns Metal4, so the two rows share the channel without meeting: an NMOS terminal climbs
+# to Metal4 through pads of Metal2 and Metal3 drawn to their minimum area.
 
 proc budiv::draw_device {device} {
     variable vdd_rail
@@ -157,21 +172,12 @@ proc budiv::draw_device {device} {
     set type [dict get $device type]
     set w [dict get $device w]
     set x [dict get $device x]
+    set sign [toward $device]
     lassign [active_span $device] bottom top
+    lassign [edges $device] near far
     set centre [expr {($bottom + $top) / 2}]
     getcell [device_cell $type $w] child 0 0 parent [um $x] [um [expr {$centre - [origin_offset $device]}]]
-
-    if {$type eq "pmos"} {
-        set sign 1
-        set rail_edge [lindex $vdd_rail 1]
-        set near $bottom
-        set far $top
-    } else {
-        set sign -1
-        set rail_edge [lindex $vss_rail 0]
-        set near $top
-        set far $bottom
-    }
+    set rail [expr {$type eq "pmos" ? [lindex $vdd_rail 0] : [lindex $vss_rail 1]}]
 
     # Source and drain
     set xs [contact_x $w]
@@ -179,13 +185,18 @@ proc budiv::draw_device {device} {
         set net [dict get $device $terminal]
         set xc [expr {$x + $side * $xs}]
         if {[supply $net]} {
-            paint_box metal1 [expr {$xc - 130}] $rail_edge [expr {$xc + 130}] [expr {$near + $sign * 170}]
+            paint_box metal1 [expr {$xc - 130}] $rail [expr {$xc + 130}] [expr {$near + $sign * 170}]
             continue
         }
         set via [expr {$near - $sign * 50}]
+        set xcol [expr {$x + $side * 420}]
         paint_box metal1 [expr {$xc - 130}] [expr {$near - $sign * 200}] [expr {$xc + 130}] [expr {$near + $sign * 170}]
         paint_box metal2 [expr {$xc - $side * 100}] [expr {$via - 150}] [expr {$x + $side * 520}] [expr {$via + 150}]
         paint_box via1 [expr {$xc - 100}] [expr {$via - 100}] [expr {$xc + 100}] [expr {$via + 100}]
+        if {$type eq "nmos"} {
+            paint_box metal2 [expr {$xcol - 100}] [expr {$via - $sign * 400}] [expr {$xcol + 100}] $via
+            stack $xcol $via $sign
+        }
     }
 
     # Gate pad, lengthened for its via
@@ -193,73 +204,59 @@ proc budiv::draw_device {device} {
         set via [expr {$far + $sign * 320}]
         paint_box metal1 [expr {$x - 130}] [expr {$far + $sign * 140}] [expr {$x + 130}] [expr {$far + $sign * 500}]
         paint_box via1 [expr {$x - 100}] [expr {$via - 100}] [expr {$x + 100}] [expr {$via + 100}]
+        if {$type eq "nmos"} {
+            paint_box metal2 [expr {$x - 100}] [expr {$via - $sign * 150}] [expr {$x + 100}] [expr {$via + $sign * 610}]
+            stack $x $via [expr {-$sign}]
+        }
     }
+}
+
+# Via2 and Via3 on an NMOS terminal, with a Metal3 pad of minimum area that reaches away from the channel by
+# default, or towards it for a gate
+proc budiv::stack {x y reach} {
+    paint_box via2 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+    paint_box metal3 [expr {$x - 100}] [expr {$y + $reach * 150}] [expr {$x + 100}] [expr {$y - $reach * 610}]
+    paint_box via3 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
 }
 
 # The end of a terminal's column at the device
 proc budiv::column_start {device terminal} {
-    lassign [active_span $device] bottom top
-    set sign [expr {[dict get $device type] eq "pmos" ? 1 : -1}]
+    lassign [edges $device] near far
+    set sign [toward $device]
     if {$terminal eq "g"} {
-        set far [expr {$sign > 0 ? $top : $bottom}]
         return [expr {$far + $sign * 170}]
     }
-    set near [expr {$sign > 0 ? $bottom : $top}]
     return [expr {$near - $sign * 200}]
 }
 
-# CHANNELS
-# Every net gets a Metal3 track in the channel above the PMOS and in the one below the NMOS where it has terminals.
-# Tracks are packed from the left, one net after another on a track. A net in both channels is joined by a Metal4
-# link at a free place of its own.
+# CHANNEL
+# Every net gets one Metal3 track in the channel between the rows. The channel is as tall as the most nets that
+# pass one place. Longest nets are placed first, and each net takes the free track nearest the row that holds
+# most of its terminals, so a net local to one row has short columns.
+
+proc budiv::terminals {} {
+    variable devices
+    set found {}
+    foreach device $devices {
+        foreach entry [columns $device] {
+            dict lappend found [lindex $entry 0] [list [lindex $entry 1] [toward $device]]
+        }
+    }
+    return $found
+}
 
 proc budiv::spans {} {
     set spans {}
-    foreach device [devices] {
-        foreach entry [columns $device] {
-            lassign $entry net x type
-            set side [expr {$type eq "pmos" ? "above" : "below"}]
-            dict lappend spans $side,$net $x
+    foreach {net entries} [terminals] {
+        foreach entry $entries {
+            dict lappend spans $net [lindex $entry 0]
         }
     }
     return $spans
 }
 
-proc budiv::devices {} {
-    variable devices
-    return $devices
-}
-
-proc budiv::links {spans} {
-    variable link
-    set taken {}
-    set links {}
-    set nets {}
-    foreach key [dict keys $spans] {
-        lassign [split $key ,] side net
-        if {$side eq "above" && [dict exists $spans below,$net]} {
-            lappend nets $net
-        }
-    }
-    foreach net [lsort $nets] {
-        set xs [concat [dict get $spans above,$net] [dict get $spans below,$net]]
-        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
-        set slot [expr {round($centre / double($link))}]
-        for {set step 0} {1} {incr step} {
-            set try [expr {$slot + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
-            if {$try >= 0 && $try ni $taken} {
-                break
-            }
-        }
-        lappend taken $try
-        dict set links $net [expr {$try * $link}]
-    }
-    return $links
-}
-
-proc budiv::pack {intervals} {
+proc budiv::density {intervals} {
     set ends {}
-    set assigned {}
     foreach entry [lsort -integer -index 1 $intervals] {
         lassign $entry net left right
         set found -1
@@ -270,106 +267,151 @@ proc budiv::pack {intervals} {
             }
         }
         if {$found < 0} {
-            set found [llength $ends]
             lappend ends $right
         } else {
             lset ends $found $right
         }
-        dict set assigned $net [list $found $left $right]
     }
-    return $assigned
+    return [llength $ends]
 }
 
-proc budiv::channel {spans links side} {
+proc budiv::free {taken left right} {
+    foreach interval $taken {
+        lassign $interval x1 x2
+        if {$left < $x2 + 250 && $x1 < $right + 250} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc budiv::channel {} {
     variable pins
     set intervals {}
-    foreach key [dict keys $spans $side,*] {
-        set net [lindex [split $key ,] 1]
-        set xs [dict get $spans $key]
-        if {[dict exists $links $net]} {
-            lappend xs [dict get $links $net]
+    set lean {}
+    foreach {net entries} [terminals] {
+        set xs {}
+        set balance 0
+        foreach entry $entries {
+            lappend xs [lindex $entry 0]
+            incr balance [expr {-[lindex $entry 1]}]
         }
         set left [expr {[tcl::mathfunc::min {*}$xs] - 150}]
         set right [expr {max([tcl::mathfunc::max {*}$xs] + 150, $left + 800)}]
         lappend intervals [list $net $left $right]
+        dict set lean $net $balance
     }
-    if {$side eq "above"} {
-        foreach pin $pins {
-            lassign $pin net x
-            lappend intervals [list $net $x [expr {$x + 800}]]
+    foreach pin $pins {
+        lassign $pin net x
+        lappend intervals [list $net $x [expr {$x + 800}]]
+        dict set lean $net 0
+    }
+    set count [density $intervals]
+
+    # Longest first
+    set order [lsort -decreasing -command {apply {{a b} {
+        expr {([lindex $a 2] - [lindex $a 1]) > ([lindex $b 2] - [lindex $b 1]) ? 1 :
+              ([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]) ? -1 : 0}
+    }}} $intervals]
+    set used [lrepeat $count {}]
+    set assigned {}
+    foreach entry $order {
+        lassign $entry net left right
+        set balance [dict get $lean $net]
+        if {$balance > 0} {
+            set wanted [expr {$count - 1}]
+        } elseif {$balance < 0} {
+            set wanted 0
+        } else {
+            set wanted [expr {$count / 2}]
         }
+        set best -1
+        for {set i 0} {$i < [llength $used]} {incr i} {
+            if {[free [lindex $used $i] $left $right] && ($best < 0 || abs($i - $wanted) < abs($best - $wanted))} {
+                set best $i
+            }
+        }
+        if {$best < 0} {
+            set best [llength $used]
+            lappend used {}
+        }
+        lset used $best [concat [lindex $used $best] [list [list $left $right]]]
+        dict set assigned $net [list $best $left $right]
     }
-    return [pack $intervals]
+    return $assigned
 }
 
 # ROUTE AND DRAW
-# Draws every device, both rails with their ties, the wells, the columns, tracks and links, and returns the
-# track of each net for labels.
+# Packs the channel, sets the rows and rails around it, draws every device, the rails with their ties, the well,
+# columns and tracks, and returns the track of each net for labels.
 
 proc budiv::build {} {
     variable devices
+    variable track
+    variable p_floor
+    variable n_ceiling
     variable vdd_rail
     variable vss_rail
-    variable track
+
+    # Rows around the channel
+    set tracks [channel]
+    set count 0
+    foreach {net entry} $tracks {
+        set count [expr {max($count, [lindex $entry 0] + 1)}]
+    }
+    set p_floor [expr {($count - 1) * $track + 900}]
+    set p_height 0
+    set n_height 0
+    foreach device $devices {
+        set h [active_height [dict get $device w]]
+        if {[dict get $device type] eq "pmos"} {
+            set p_height [expr {max($p_height, $h)}]
+        } else {
+            set n_height [expr {max($n_height, $h)}]
+        }
+    }
+    set vdd_rail [list [expr {$p_floor + $p_height + 600}] [expr {$p_floor + $p_height + 1400}]]
+    set vss_rail [list [expr {$n_ceiling - $n_height - 1400}] [expr {$n_ceiling - $n_height - 600}]]
 
     # Devices
-    set left 0
+    set left -700
     set right 0
-    set p_top 0
-    set n_bottom 0
     foreach device $devices {
         draw_device $device
-        lassign [active_span $device] bottom top
-        set p_top [expr {[dict get $device type] eq "pmos" ? max($p_top, $top) : $p_top}]
-        set n_bottom [expr {[dict get $device type] eq "nmos" ? min($n_bottom, $bottom) : $n_bottom}]
         set right [expr {max($right, [dict get $device x] + 700)}]
     }
-    set left -700
 
-    # Channels
-    set spans [spans]
-    set links [links $spans]
-    set above [channel $spans $links above]
-    set below [channel $spans $links below]
-    set above_base [expr {$p_top + 500 + 450}]
-    set below_base [expr {$n_bottom - 500 - 450}]
-    set tracks {}
-    foreach {side base sign} [list above $above_base 1 below $below_base -1] {
-        foreach {net entry} [set $side] {
-            lassign $entry index x1 x2
-            set y [expr {$base + $sign * $index * $track}]
-            dict set tracks $side,$net $y
-            paint_box metal3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
-            set right [expr {max($right, $x2 + 300)}]
-        }
+    # Tracks
+    set places {}
+    foreach {net entry} $tracks {
+        lassign $entry index x1 x2
+        set y [expr {$index * $track}]
+        dict set places $net $y
+        paint_box metal3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
+        set right [expr {max($right, $x2 + 300)}]
     }
 
     # Columns
     foreach device $devices {
-        set side [expr {[dict get $device type] eq "pmos" ? "above" : "below"}]
-        set sign [expr {$side eq "above" ? 1 : -1}]
+        set sign [toward $device]
+        set metal [expr {$sign < 0 ? "metal2" : "metal4"}]
+        set via [expr {$sign < 0 ? "via2" : "via3"}]
         foreach entry [columns $device] {
-            lassign $entry net x type terminal
-            set y [dict get $tracks $side,$net]
+            lassign $entry net x - terminal
+            set y [dict get $places $net]
             set start [column_start $device $terminal]
-            paint_box metal2 [expr {$x - 100}] $start [expr {$x + 100}] [expr {$y + $sign * 150}]
-            paint_box via2 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+            if {$sign > 0} {
+                set start [expr {$terminal eq "g" ? [lindex [edges $device] 1] + 170 : [lindex [edges $device] 0] - 200}]
+            }
+            paint_box $metal [expr {$x - 100}] $start [expr {$x + 100}] [expr {$y + $sign * 150}]
+            paint_box $via [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
         }
     }
 
-    # Links
-    foreach {net x} $links {
-        set top [dict get $tracks above,$net]
-        set bottom [dict get $tracks below,$net]
-        paint_box metal4 [expr {$x - 100}] [expr {$bottom - 150}] [expr {$x + 100}] [expr {$top + 150}]
-        paint_box via3 [expr {$x - 100}] [expr {$top - 100}] [expr {$x + 100}] [expr {$top + 100}]
-        paint_box via3 [expr {$x - 100}] [expr {$bottom - 100}] [expr {$x + 100}] [expr {$bottom + 100}]
-    }
-
     # Rails and ties
-    # One tie strip under each rail over the whole row keeps every N+ area within 3 um of a tie (LU.b).
+    # One tie strip under each rail over the whole row keeps every N+ area within 4 um of a tie (LU.b).
     lassign $vdd_rail y1 y2
-    paint_box nwell [expr {$left - 300}] 200 [expr {$right + 300}] [expr {$p_top + 400}]
+    paint_box nwell [expr {$left - 300}] [expr {$p_floor - 400}] [expr {$right + 300}] [expr {$y2 + 400}]
     paint_box nsd [expr {$left + 100}] [expr {$y1 + 50}] [expr {$right - 100}] [expr {$y2 - 50}]
     paint_box nsc [expr {$left + 300}] [expr {$y1 + 250}] [expr {$right - 300}] [expr {$y2 - 250}]
     paint_box metal1 $left $y1 $right $y2
@@ -378,7 +420,7 @@ proc budiv::build {} {
     paint_box psc [expr {$left + 300}] [expr {$y1 + 250}] [expr {$right - 300}] [expr {$y2 - 250}]
     paint_box metal1 $left $y1 $right $y2
 
-    return [dict create tracks $tracks left $left right $right]
+    return [dict create tracks $places left $left right $right]
 }
 
 # PORTS
@@ -397,9 +439,8 @@ proc budiv::label_ports {layout ports} {
             set y [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}]
             set layer metal1
         } else {
-            set key [expr {[dict exists $tracks above,$net] ? "above,$net" : "below,$net"}]
-            set y [dict get $tracks $key]
-            set x [pin_place $net $key]
+            set y [dict get $tracks $net]
+            set x [pin_place $net]
             set layer metal3
         }
         box [um [expr {$x - 50}]] [um [expr {$y - 50}]] [um [expr {$x + 50}]] [um [expr {$y + 50}]]
@@ -414,7 +455,7 @@ proc budiv::pin_at {net x} {
     dict set pin_places $net $x
 }
 
-proc budiv::pin_place {net key} {
+proc budiv::pin_place {net} {
     variable pins
     variable pin_places
     if {[dict exists $pin_places $net]} {
@@ -425,8 +466,7 @@ proc budiv::pin_place {net key} {
             return [expr {[lindex $pin 1] + 400}]
         }
     }
-    set xs [dict get [spans] $key]
-    return [tcl::mathfunc::min {*}$xs]
+    return [tcl::mathfunc::min {*}[dict get [spans] $net]]
 }
 
 # LEAF CELLS

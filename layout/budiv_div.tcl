@@ -11,53 +11,6 @@ foreach bit {1 2 3 4 5 6} {
 }
 align
 
-# OUTPUT
-dff xfrm rstm fq en fq
-pmos mpo frame fq vdd 3
-nmos mno frame fq vss 1.5
-align
-
-# RESET PULSE
-pmos mpl1 rq matchb vdd 1
-pmos mpl2 rq rqb vdd 1
-pmos mpl3 rqb rn vdd 0.4
-pmos mpl4 rqb rq vdd 0.4
-nmos mnl1 rq matchb nl1 1
-nmos mnl2 nl1 rqb vss 1
-nmos mnl3 rqb rn nl2 0.4
-nmos mnl4 nl2 rq vss 0.4
-align
-pmos mpd1 d1 rq vdd 0.4
-nmos mnd1 d1 rq vss 0.2
-pmos mpd2 d2 d1 vdd 0.3
-nmos mnd2 d2 d1 vss 0.15
-pmos mpd3 d3 d2 vdd 0.3
-nmos mnd3 d3 d2 vss 0.15
-pmos mpd4 d4 d3 vdd 0.3
-nmos mnd4 d4 d3 vss 0.15
-pmos mpd5 rn d4 vdd 0.4
-nmos mnd5 rn d4 vss 0.2
-align
-pmos mpm7 rstmb rq vdd 0.6
-nmos mnm7 rstmb rq vss 0.3
-pmos mpm8 rstm rstmb vdd 1.2
-nmos mnm8 rstm rstmb vss 0.6
-align
-pmos mpr1 rst rstmb vdd 1.5
-pmos mpr2 rst en vdd 1.5
-nmos mnr1 rst rstmb nr1 1
-nmos mnr2 nr1 en vss 1
-pmos mpr4 rstb rst vdd 1
-nmos mnr4 rstb rst vss 0.6
-align
-
-# WORD SELECT
-dff xsel rstm wb0 en sel0
-pmos mps0 selb0 sel0 vdd 0.6
-nmos mns0 selb0 sel0 vss 0.3
-align
-wsel xw0 sel0 selb0 word_hi0 word_lo0 w0 wb0
-
 # COUNTER
 # Flops in count order from the right, each beside its complement and compare bit
 xnor xx6 p5 o5 word_lo6 x6
@@ -119,6 +72,40 @@ pmos mpm5 matchb wb0 pm1 1
 pmos mpm6 matchb ql pm1 1
 align
 
+# RESET PULSE
+pmos mpl1 rq matchb vdd 1
+pmos mpl2 rq rqb vdd 1
+pmos mpl3 rqb rn vdd 0.4
+pmos mpl4 rqb rq vdd 0.4
+nmos mnl1 rq matchb nl1 1
+nmos mnl2 nl1 rqb vss 1
+nmos mnl3 rqb rn nl2 0.4
+nmos mnl4 nl2 rq vss 0.4
+align
+pmos mpd1 d1 rq vdd 0.4
+nmos mnd1 d1 rq vss 0.2
+pmos mpd2 d2 d1 vdd 0.3
+nmos mnd2 d2 d1 vss 0.15
+pmos mpd3 d3 d2 vdd 0.3
+nmos mnd3 d3 d2 vss 0.15
+pmos mpd4 d4 d3 vdd 0.3
+nmos mnd4 d4 d3 vss 0.15
+pmos mpd5 rn d4 vdd 0.4
+nmos mnd5 rn d4 vss 0.2
+align
+pmos mpm7 rstmb rq vdd 0.6
+nmos mnm7 rstmb rq vss 0.3
+pmos mpm8 rstm rstmb vdd 1.2
+nmos mnm8 rstm rstmb vss 0.6
+align
+pmos mpr1 rst rstmb vdd 1.5
+pmos mpr2 rst en vdd 1.5
+nmos mnr1 rst rstmb nr1 1
+nmos mnr2 nr1 en vss 1
+pmos mpr4 rstb rst vdd 1
+nmos mnr4 rstb rst vss 0.6
+align
+
 # FALLING-EDGE ARMING
 pmos mpql1 qlb clkb pa1 0.8
 pmos mpql2 pa1 qm vdd 0.8
@@ -151,6 +138,19 @@ pmos mpp1 pp na vdd 2
 pmos mpp2 qm nb pp 2
 nmos mnp1 qm na vss 0.3
 nmos mnp2 qm nb vss 0.3
+align
+
+# WORD SELECT
+dff xsel rstm wb0 en sel0
+pmos mps0 selb0 sel0 vdd 0.6
+nmos mns0 selb0 sel0 vss 0.3
+align
+wsel xw0 sel0 selb0 word_hi0 word_lo0 w0 wb0
+
+# OUTPUT
+dff xfrm rstm fq en fq
+pmos mpo frame fq vdd 3
+nmos mno frame fq vss 1.5
 align
 
 }
