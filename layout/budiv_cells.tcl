@@ -5,14 +5,13 @@
 namespace eval budiv {
     variable pitch 1300
     variable column 420
-    variable track 600
+    variable track 500
     variable cell_gap 400
     variable devices {}
     variable cursor 0
     variable pins {}
     variable pin_places {}
-    variable p_floor 0
-    variable n_ceiling -1300
+    variable region 0
     variable vdd_rail {}
     variable vss_rail {}
 }
@@ -60,6 +59,8 @@ proc budiv::device_cell {type w} {
 proc budiv::device {type name d g s w} {
     variable devices
     variable pitch
+    variable region
+    dict set device region $region
     dict set device type $type
     dict set device name $name
     dict set device d $d
@@ -94,6 +95,8 @@ proc budiv::row_end {type} {
 proc budiv::align {} {
     variable cursor
     variable cell_gap
+    variable region
+    incr region
     set cursor [expr {max([row_end pmos], [row_end nmos]) + $cell_gap}]
 }
 
@@ -122,15 +125,14 @@ proc budiv::toward {device} {
     return [expr {[dict get $device type] eq "pmos" ? -1 : 1}]
 }
 
-# Devices line up on the channel's side, so that columns are no longer than their device
+# Devices line up on the channel's side, so that columns are no longer than their device. Each leaf's rows stand
+# just clear of the tracks that pass it.
 proc budiv::active_span {device} {
-    variable p_floor
-    variable n_ceiling
     set h [active_height [dict get $device w]]
     if {[dict get $device type] eq "pmos"} {
-        return [list $p_floor [expr {$p_floor + $h}]]
+        return [list [dict get $device floor] [expr {[dict get $device floor] + $h}]]
     }
-    return [list [expr {$n_ceiling - $h}] $n_ceiling]
+    return [list [expr {[dict get $device ceiling] - $h}] [dict get $device ceiling]]
 }
 
 # Near is the rail's side of the active area, far the channel's
@@ -167,8 +169,6 @@ proc budiv::columns {device} {
 # to Metal4 through pads of Metal2 and Metal3 drawn to their minimum area.
 
 proc budiv::draw_device {device} {
-    variable vdd_rail
-    variable vss_rail
     set type [dict get $device type]
     set w [dict get $device w]
     set x [dict get $device x]
@@ -177,7 +177,7 @@ proc budiv::draw_device {device} {
     lassign [edges $device] near far
     set centre [expr {($bottom + $top) / 2}]
     getcell [device_cell $type $w] child 0 0 parent [um $x] [um [expr {$centre - [origin_offset $device]}]]
-    set rail [expr {$type eq "pmos" ? [lindex $vdd_rail 0] : [lindex $vss_rail 1]}]
+    set rail [expr {$type eq "pmos" ? [dict get $device vdd] : [dict get $device vss]}]
 
     # Source and drain
     set xs [contact_x $w]
@@ -205,17 +205,21 @@ proc budiv::draw_device {device} {
         paint_box metal1 [expr {$x - 130}] [expr {$far + $sign * 140}] [expr {$x + 130}] [expr {$far + $sign * 500}]
         paint_box via1 [expr {$x - 100}] [expr {$via - 100}] [expr {$x + 100}] [expr {$via + 100}]
         if {$type eq "nmos"} {
-            paint_box metal2 [expr {$x - 100}] [expr {$via - $sign * 150}] [expr {$x + 100}] [expr {$via + $sign * 610}]
-            stack $x $via [expr {-$sign}]
+            paint_box metal2 [expr {$x - 190}] [expr {$via - 190}] [expr {$x + 190}] [expr {$via + 190}]
+            stack $x $via 0
         }
     }
 }
 
-# Via2 and Via3 on an NMOS terminal, with a Metal3 pad of minimum area that reaches away from the channel by
-# default, or towards it for a gate
+# Via2 and Via3 on an NMOS terminal, with a Metal3 pad of minimum area: a strip that reaches away from the
+# channel, or a square on a gate
 proc budiv::stack {x y reach} {
     paint_box via2 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
-    paint_box metal3 [expr {$x - 100}] [expr {$y + $reach * 150}] [expr {$x + 100}] [expr {$y - $reach * 610}]
+    if {$reach == 0} {
+        paint_box metal3 [expr {$x - 190}] [expr {$y - 190}] [expr {$x + 190}] [expr {$y + 190}]
+    } else {
+        paint_box metal3 [expr {$x - 100}] [expr {$y + $reach * 150}] [expr {$x + 100}] [expr {$y - $reach * 610}]
+    }
     paint_box via3 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
 }
 
@@ -318,13 +322,7 @@ proc budiv::channel {} {
     foreach entry $order {
         lassign $entry net left right
         set balance [dict get $lean $net]
-        if {$balance > 0} {
-            set wanted [expr {$count - 1}]
-        } elseif {$balance < 0} {
-            set wanted 0
-        } else {
-            set wanted [expr {$count / 2}]
-        }
+        set wanted [expr {$count / 2 + ($balance > 0 ? 2 : $balance < 0 ? -2 : 0)}]
         set best -1
         for {set i 0} {$i < [llength $used]} {incr i} {
             if {[free [lindex $used $i] $left $right] && ($best < 0 || abs($i - $wanted) < abs($best - $wanted))} {
@@ -342,24 +340,17 @@ proc budiv::channel {} {
 }
 
 # ROUTE AND DRAW
-# Packs the channel, sets the rows and rails around it, draws every device, the rails with their ties, the well,
-# columns and tracks, and returns the track of each net for labels.
+# Packs the channel, sets each leaf's rows and rails around the tracks that pass it, draws every device, the rails
+# with their ties, the well, columns and tracks, and returns the track of each net for labels.
 
 proc budiv::build {} {
     variable devices
     variable track
-    variable p_floor
-    variable n_ceiling
     variable vdd_rail
     variable vss_rail
 
-    # Rows around the channel
+    # Tracks passing each leaf
     set tracks [channel]
-    set count 0
-    foreach {net entry} $tracks {
-        set count [expr {max($count, [lindex $entry 0] + 1)}]
-    }
-    set p_floor [expr {($count - 1) * $track + 900}]
     set p_height 0
     set n_height 0
     foreach device $devices {
@@ -369,26 +360,56 @@ proc budiv::build {} {
         } else {
             set n_height [expr {max($n_height, $h)}]
         }
+        set r [dict get $device region]
+        set x [dict get $device x]
+        if {![info exists from($r)]} {
+            set from($r) [expr {$x - 650}]
+            set to($r) [expr {$x + 650}]
+        }
+        set from($r) [expr {min($from($r), $x - 650)}]
+        set to($r) [expr {max($to($r), $x + 650)}]
     }
-    set vdd_rail [list [expr {$p_floor + $p_height + 600}] [expr {$p_floor + $p_height + 1400}]]
-    set vss_rail [list [expr {$n_ceiling - $n_height - 1400}] [expr {$n_ceiling - $n_height - 600}]]
+    set regions [lsort -integer [array names from]]
+    foreach r $regions {
+        set low {}
+        set high {}
+        foreach {net entry} $tracks {
+            lassign $entry index x1 x2
+            if {$x1 < $to($r) && $from($r) < $x2} {
+                set low [expr {$low eq "" ? $index : min($low, $index)}]
+                set high [expr {$high eq "" ? $index : max($high, $index)}]
+            }
+        }
+        set floor($r) [expr {$high * $track + 550}]
+        set ceiling($r) [expr {$low * $track - 900}]
+        set vdd($r) [list [expr {$floor($r) + $p_height + 600}] [expr {$floor($r) + $p_height + 1400}]]
+        set vss($r) [list [expr {$ceiling($r) - $n_height - 1400}] [expr {$ceiling($r) - $n_height - 600}]]
+    }
+    set vdd_rail $vdd([lindex $regions 0])
+    set vss_rail $vss([lindex $regions 0])
 
     # Devices
-    set left -700
-    set right 0
+    set placed {}
     foreach device $devices {
+        set r [dict get $device region]
+        dict set device floor $floor($r)
+        dict set device ceiling $ceiling($r)
+        dict set device vdd [lindex $vdd($r) 0]
+        dict set device vss [lindex $vss($r) 1]
         draw_device $device
-        set right [expr {max($right, [dict get $device x] + 700)}]
+        lappend placed $device
     }
+    set devices $placed
 
     # Tracks
     set places {}
+    set left [expr {$from([lindex $regions 0]) - 300}]
+    set right [expr {$to([lindex $regions end]) + 300}]
     foreach {net entry} $tracks {
         lassign $entry index x1 x2
         set y [expr {$index * $track}]
         dict set places $net $y
         paint_box metal3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
-        set right [expr {max($right, $x2 + 300)}]
     }
 
     # Columns
@@ -400,25 +421,43 @@ proc budiv::build {} {
             lassign $entry net x - terminal
             set y [dict get $places $net]
             set start [column_start $device $terminal]
-            if {$sign > 0} {
-                set start [expr {$terminal eq "g" ? [lindex [edges $device] 1] + 170 : [lindex [edges $device] 0] - 200}]
+            set end [expr {$y + $sign * 150}]
+
+            # A short column is lengthened past its track to the minimum area of Metal2
+            if {abs($end - $start) < 750} {
+                set end [expr {$start + $sign * 750}]
             }
-            paint_box $metal [expr {$x - 100}] $start [expr {$x + 100}] [expr {$y + $sign * 150}]
+            paint_box $metal [expr {$x - 100}] $start [expr {$x + 100}] $end
             paint_box $via [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
         }
     }
 
     # Rails and ties
-    # One tie strip under each rail over the whole row keeps every N+ area within 4 um of a tie (LU.b).
-    lassign $vdd_rail y1 y2
-    paint_box nwell [expr {$left - 300}] [expr {$p_floor - 400}] [expr {$right + 300}] [expr {$y2 + 400}]
-    paint_box nsd [expr {$left + 100}] [expr {$y1 + 50}] [expr {$right - 100}] [expr {$y2 - 50}]
-    paint_box nsc [expr {$left + 300}] [expr {$y1 + 250}] [expr {$right - 300}] [expr {$y2 - 250}]
-    paint_box metal1 $left $y1 $right $y2
-    lassign $vss_rail y1 y2
-    paint_box psd [expr {$left + 100}] [expr {$y1 + 50}] [expr {$right - 100}] [expr {$y2 - 50}]
-    paint_box psc [expr {$left + 300}] [expr {$y1 + 250}] [expr {$right - 300}] [expr {$y2 - 250}]
-    paint_box metal1 $left $y1 $right $y2
+    # A tie strip under each rail over every leaf keeps every N+ area within 4 um of a tie (LU.b). Where two leaves
+    # have their rails at different heights, a strip of Metal1 in the gap between them joins the rails.
+    set count [llength $regions]
+    for {set i 0} {$i < $count} {incr i} {
+        set r [lindex $regions $i]
+        set x1 [expr {$i == 0 ? $left : ($from($r) + $to([lindex $regions $i-1])) / 2}]
+        set x2 [expr {$i == $count - 1 ? $right : ($to($r) + $from([lindex $regions $i+1])) / 2}]
+        lassign $vdd($r) y1 y2
+        paint_box nwell [expr {$x1 - 300}] [expr {$floor($r) - 400}] [expr {$x2 + 300}] [expr {$y2 + 400}]
+        paint_box nsd [expr {$x1 + 300}] [expr {$y1 + 50}] [expr {$x2 - 300}] [expr {$y2 - 50}]
+        paint_box nsc [expr {$x1 + 500}] [expr {$y1 + 250}] [expr {$x2 - 500}] [expr {$y2 - 250}]
+        paint_box metal1 $x1 $y1 $x2 $y2
+        lassign $vss($r) y1 y2
+        paint_box psd [expr {$x1 + 300}] [expr {$y1 + 50}] [expr {$x2 - 300}] [expr {$y2 - 50}]
+        paint_box psc [expr {$x1 + 500}] [expr {$y1 + 250}] [expr {$x2 - 500}] [expr {$y2 - 250}]
+        paint_box metal1 $x1 $y1 $x2 $y2
+        if {$i > 0} {
+            set before [lindex $regions $i-1]
+            foreach rail {vdd vss} {
+                set y1 [expr {min([lindex [set ${rail}($r)] 0], [lindex [set ${rail}($before)] 0])}]
+                set y2 [expr {max([lindex [set ${rail}($r)] 1], [lindex [set ${rail}($before)] 1])}]
+                paint_box metal1 [expr {$x1 - 150}] $y1 [expr {$x1 + 150}] $y2
+            }
+        }
+    }
 
     return [dict create tracks $places left $left right $right]
 }
