@@ -22,6 +22,37 @@ tffn xff4 y3 rst q4 y4
 xnor xx4 p3 o3 word_lo4 x4
 inv xi3 o3 p3
 tffp xff3 y2 rstb o3 y3
+
+# MATCH TREE AND RESET DRIVERS
+# In the middle of the counter, so that the compare bits and the reset lines reach both ends
+pmos mpa1 na x1 vdd 0.5
+pmos mpa2 na x2 vdd 0.5
+pmos mpa3 na x3 vdd 0.5
+nmos mna1 na x1 na1 1.5
+nmos mna2 na1 x2 na2 1.5
+nmos mna3 na2 x3 vss 1.5
+align
+pmos mpb1 nb x4 vdd 0.5
+pmos mpb2 nb x5 vdd 0.5
+pmos mpb3 nb x6 vdd 0.5
+nmos mnb1 nb x4 nb1 1.5
+nmos mnb2 nb1 x5 nb2 1.5
+nmos mnb3 nb2 x6 vss 1.5
+align
+pmos mpp1 pp na vdd 2
+pmos mpp2 qm nb pp 2
+nmos mnp1 qm na vss 0.3
+nmos mnp2 qm nb vss 0.3
+align
+
+pmos mpr1 rst rstmb vdd 1.5
+pmos mpr2 rst en vdd 1.5
+nmos mnr1 rst rstmb nr1 1
+nmos mnr2 nr1 en vss 1
+pmos mpr4 rstb rst vdd 1
+nmos mnr4 rstb rst vss 0.6
+align
+
 xnor xx3 q2 qb2 word_lo3 x3
 inv xi2 q2 qb2
 tffn xff2 y1 rst q2 y2
@@ -98,13 +129,6 @@ nmos mnm7 rstmb rq vss 0.3
 pmos mpm8 rstm rstmb vdd 1.2
 nmos mnm8 rstm rstmb vss 0.6
 align
-pmos mpr1 rst rstmb vdd 1.5
-pmos mpr2 rst en vdd 1.5
-nmos mnr1 rst rstmb nr1 1
-nmos mnr2 nr1 en vss 1
-pmos mpr4 rstb rst vdd 1
-nmos mnr4 rstb rst vss 0.6
-align
 
 # FALLING-EDGE ARMING
 pmos mpql1 qlb clkb pa1 0.8
@@ -117,27 +141,6 @@ nmos mnql3 na4 qm vss 0.6
 align
 pmos mpql5 ql qlb vdd 0.6
 nmos mnql5 ql qlb vss 0.3
-align
-
-# MATCH TREE
-pmos mpa1 na x1 vdd 0.5
-pmos mpa2 na x2 vdd 0.5
-pmos mpa3 na x3 vdd 0.5
-nmos mna1 na x1 na1 1.5
-nmos mna2 na1 x2 na2 1.5
-nmos mna3 na2 x3 vss 1.5
-align
-pmos mpb1 nb x4 vdd 0.5
-pmos mpb2 nb x5 vdd 0.5
-pmos mpb3 nb x6 vdd 0.5
-nmos mnb1 nb x4 nb1 1.5
-nmos mnb2 nb1 x5 nb2 1.5
-nmos mnb3 nb2 x6 vss 1.5
-align
-pmos mpp1 pp na vdd 2
-pmos mpp2 qm nb pp 2
-nmos mnp1 qm na vss 0.3
-nmos mnp2 qm nb vss 0.3
 align
 
 # WORD SELECT
