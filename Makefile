@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl layout lock test pytest signoff sweep crossings rules clean
+.PHONY: all ctrl layout picture lock test pytest signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -31,6 +31,9 @@ build/layout/budiv_div.gds: layout/budiv_div.tcl layout/budiv_cells.tcl
 	cd build/layout && LAYOUT_GDS=budiv_div.gds magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/budiv_div.tcl </dev/null >magic.log 2>&1
 	test -s $@
 
+picture: build/layout/budiv_div.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/budiv_div_layout.png
+
 # MAIN JOB
 lock: ctrl
 	signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=12 --at band=0
@@ -41,7 +44,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RATIO SWEEP
