@@ -3,10 +3,9 @@
 # and tracks are ours, because the generator's own Via1 on a narrow device lands 0.08 um from its gate pad (M2.b).
 
 namespace eval budiv {
-    variable pitch 1300
     variable column 420
-    variable track 500
-    variable cell_gap 400
+    variable track 700
+    variable cell_gap 600
     variable devices {}
     variable cursor 0
     variable pins {}
@@ -58,8 +57,15 @@ proc budiv::device_cell {type w} {
 
 proc budiv::device {type name d g s w} {
     variable devices
-    variable pitch
     variable region
+
+    # A supply terminal faces a neighbour's supply terminal where it can, since two sides without a column pack
+    # closer than sides with one
+    set last [last_device $type]
+    set facing [expr {$last ne "" && [supply [dict get $last s]]}]
+    if {[supply $d] != [supply $s] && [supply $d] != $facing} {
+        lassign [list $s $d] d s
+    }
     dict set device region $region
     dict set device type $type
     dict set device name $name
@@ -67,8 +73,29 @@ proc budiv::device {type name d g s w} {
     dict set device g $g
     dict set device s $s
     dict set device w $w
-    dict set device x [expr {[row_end $type] + $pitch / 2}]
+    dict set device x [expr {[row_end $type] + 260 + [side_width $d]}]
     lappend devices $device
+}
+
+# Half the width of a device on one side: to its column, or to its active area where the terminal is a supply
+proc budiv::side_width {net} {
+    variable column
+    return [expr {[supply $net] ? 435 : $column + 100}]
+}
+
+proc budiv::last_device {type} {
+    variable devices
+    variable cursor
+    for {set i [expr {[llength $devices] - 1}]} {$i >= 0} {incr i -1} {
+        set device [lindex $devices $i]
+        if {[dict get $device type] eq $type} {
+            if {[dict get $device x] < $cursor} {
+                return ""
+            }
+            return $device
+        }
+    }
+    return ""
 }
 
 proc budiv::pmos {name d g s w} {
@@ -82,11 +109,10 @@ proc budiv::nmos {name d g s w} {
 proc budiv::row_end {type} {
     variable devices
     variable cursor
-    variable pitch
-    set end $cursor
+    set end [expr {$cursor - 260}]
     foreach device $devices {
         if {[dict get $device type] eq $type} {
-            set end [expr {max($end, [dict get $device x] + $pitch / 2)}]
+            set end [expr {max($end, [dict get $device x] + [side_width [dict get $device s]])}]
         }
     }
     return $end
@@ -169,6 +195,7 @@ proc budiv::columns {device} {
 # to Metal4 through pads of Metal2 and Metal3 drawn to their minimum area.
 
 proc budiv::draw_device {device} {
+    variable column
     set type [dict get $device type]
     set w [dict get $device w]
     set x [dict get $device x]
@@ -189,9 +216,9 @@ proc budiv::draw_device {device} {
             continue
         }
         set via [expr {$near - $sign * 50}]
-        set xcol [expr {$x + $side * 420}]
+        set xcol [expr {$x + $side * $column}]
         paint_box metal1 [expr {$xc - 130}] [expr {$near - $sign * 200}] [expr {$xc + 130}] [expr {$near + $sign * 170}]
-        paint_box metal2 [expr {$xc - $side * 100}] [expr {$via - 150}] [expr {$x + $side * 520}] [expr {$via + 150}]
+        paint_box metal2 [expr {$xc - $side * 100}] [expr {$via - 150}] [expr {$xcol + $side * 100}] [expr {$via + 150}]
         paint_box via1 [expr {$xc - 100}] [expr {$via - 100}] [expr {$xc + 100}] [expr {$via + 100}]
         if {$type eq "nmos"} {
             paint_box metal2 [expr {$xcol - 100}] [expr {$via - $sign * 400}] [expr {$xcol + 100}] $via
@@ -361,13 +388,14 @@ proc budiv::build {} {
             set n_height [expr {max($n_height, $h)}]
         }
         set r [dict get $device region]
-        set x [dict get $device x]
+        set x1 [expr {[dict get $device x] - [side_width [dict get $device d]]}]
+        set x2 [expr {[dict get $device x] + [side_width [dict get $device s]]}]
         if {![info exists from($r)]} {
-            set from($r) [expr {$x - 650}]
-            set to($r) [expr {$x + 650}]
+            set from($r) $x1
+            set to($r) $x2
         }
-        set from($r) [expr {min($from($r), $x - 650)}]
-        set to($r) [expr {max($to($r), $x + 650)}]
+        set from($r) [expr {min($from($r), $x1)}]
+        set to($r) [expr {max($to($r), $x2)}]
     }
     set regions [lsort -integer [array names from]]
     foreach r $regions {
@@ -454,7 +482,7 @@ proc budiv::build {} {
             foreach rail {vdd vss} {
                 set y1 [expr {min([lindex [set ${rail}($r)] 0], [lindex [set ${rail}($before)] 0])}]
                 set y2 [expr {max([lindex [set ${rail}($r)] 1], [lindex [set ${rail}($before)] 1])}]
-                paint_box metal1 [expr {$x1 - 150}] $y1 [expr {$x1 + 150}] $y2
+                paint_box metal1 [expr {$x1 - 100}] $y1 [expr {$x1 + 100}] $y2
             }
         }
     }

@@ -12,16 +12,17 @@ foreach bit {1 2 3 4 5 6} {
 align
 
 # COUNTER
-# Flops in count order from the right, each beside its complement and compare bit
-xnor xx6 p5 o5 word_lo6 x6
-inv xi5 o5 p5
+# Flops in count order from the right, each beside its complement and compare bit. The upper three bits face the
+# match tree the other way round, so that every compare bit lies next to its flop and near the tree.
 tffp xff5 y4 rstb o5 y5
-xnor xx5 q4 qb4 word_lo5 x5
-inv xi4 q4 qb4
+inv xi5 o5 p5
+xnor xx6 p5 o5 word_lo6 x6
 tffn xff4 y3 rst q4 y4
-xnor xx4 p3 o3 word_lo4 x4
-inv xi3 o3 p3
+inv xi4 q4 qb4
+xnor xx5 q4 qb4 word_lo5 x5
 tffp xff3 y2 rstb o3 y3
+inv xi3 o3 p3
+xnor xx4 p3 o3 word_lo4 x4
 
 # MATCH TREE AND RESET DRIVERS
 # In the middle of the counter, so that the compare bits and the reset lines reach both ends
@@ -60,7 +61,12 @@ xnor xx2 p1 o1 word_lo2 x2
 inv xi1 o1 p1
 tffp xff1 y0 rstb o1 y1
 
+xnor xx1 q0 qb0 word_lo1 x1
+inv xi0 q0 qb0
+tff0 xff0 clk gq ck0 rst enb q0 y0
+
 # COUNTER GATE
+# Between the first flop and the arming latch, whose qlb it takes
 pmos mpe enb en vdd 0.3
 nmos mne enb en vss 0.15
 pmos mpg1 gq qlb vdd 1
@@ -75,10 +81,6 @@ nmos mng4 ng2 gqb vss 0.5
 pmos mpg5 gqb gq vdd 0.3
 nmos mng5 gqb gq vss 0.15
 align
-
-xnor xx1 q0 qb0 word_lo1 x1
-inv xi0 q0 qb0
-tff0 xff0 clk gq ck0 rst enb q0 y0
 
 # CLOCK COMPLEMENT
 # The clk pin sits here, between the first flop and the match gate.
@@ -101,6 +103,19 @@ pmos mpm1 pm1 clk vdd 1
 pmos mpm4 matchb clkb pm1 1
 pmos mpm5 matchb wb0 pm1 1
 pmos mpm6 matchb ql pm1 1
+align
+
+# FALLING-EDGE ARMING
+pmos mpql1 qlb clkb pa1 0.8
+pmos mpql2 pa1 qm vdd 0.8
+pmos mpql3 pa1 wb0 vdd 0.8
+pmos mpql4 qlb en vdd 0.3
+nmos mnql1 qlb clk na3 0.6
+nmos mnql2 na3 wb0 na4 0.6
+nmos mnql3 na4 qm vss 0.6
+align
+pmos mpql5 ql qlb vdd 0.6
+nmos mnql5 ql qlb vss 0.3
 align
 
 # RESET PULSE
@@ -128,19 +143,6 @@ pmos mpm7 rstmb rq vdd 0.6
 nmos mnm7 rstmb rq vss 0.3
 pmos mpm8 rstm rstmb vdd 1.2
 nmos mnm8 rstm rstmb vss 0.6
-align
-
-# FALLING-EDGE ARMING
-pmos mpql1 qlb clkb pa1 0.8
-pmos mpql2 pa1 qm vdd 0.8
-pmos mpql3 pa1 wb0 vdd 0.8
-pmos mpql4 qlb en vdd 0.3
-nmos mnql1 qlb clk na3 0.6
-nmos mnql2 na3 wb0 na4 0.6
-nmos mnql3 na4 qm vss 0.6
-align
-pmos mpql5 ql qlb vdd 0.6
-nmos mnql5 ql qlb vss 0.3
 align
 
 # WORD SELECT
