@@ -66,7 +66,7 @@ inv xi0 q0 qb0
 tff0 xff0 clk gq ck0 rst enb q0 y0
 
 # COUNTER GATE
-# Between the first flop and the arming latch, whose qlb it takes
+# Between the first flop and the arming latch, whose qlb it takes, so that the latch drives a short line
 pmos mpe enb en vdd 0.3
 nmos mne enb en vss 0.15
 pmos mpg1 gq qlb vdd 1
@@ -80,6 +80,19 @@ nmos mng3 ck0 clkb ng2 0.5
 nmos mng4 ng2 gqb vss 0.5
 pmos mpg5 gqb gq vdd 0.3
 nmos mng5 gqb gq vss 0.15
+align
+
+# FALLING-EDGE ARMING
+pmos mpql1 qlb clkb pa1 0.8
+pmos mpql2 pa1 qm vdd 0.8
+pmos mpql3 pa1 wb0 vdd 0.8
+pmos mpql4 qlb en vdd 0.3
+nmos mnql1 qlb clk na3 0.6
+nmos mnql2 na3 wb0 na4 0.6
+nmos mnql3 na4 qm vss 0.6
+align
+pmos mpql5 ql qlb vdd 0.6
+nmos mnql5 ql qlb vss 0.3
 align
 
 # CLOCK COMPLEMENT
@@ -103,19 +116,6 @@ pmos mpm1 pm1 clk vdd 1
 pmos mpm4 matchb clkb pm1 1
 pmos mpm5 matchb wb0 pm1 1
 pmos mpm6 matchb ql pm1 1
-align
-
-# FALLING-EDGE ARMING
-pmos mpql1 qlb clkb pa1 0.8
-pmos mpql2 pa1 qm vdd 0.8
-pmos mpql3 pa1 wb0 vdd 0.8
-pmos mpql4 qlb en vdd 0.3
-nmos mnql1 qlb clk na3 0.6
-nmos mnql2 na3 wb0 na4 0.6
-nmos mnql3 na4 qm vss 0.6
-align
-pmos mpql5 ql qlb vdd 0.6
-nmos mnql5 ql qlb vss 0.3
 align
 
 # RESET PULSE
