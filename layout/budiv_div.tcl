@@ -24,8 +24,8 @@ tffp xff3 y2 rstb o3 y3
 inv xi3 o3 p3
 xnor xx4 p3 o3 word_lo4 x4
 
-# MATCH TREE AND RESET DRIVERS
-# In the middle of the counter, so that the compare bits and the reset lines reach both ends
+# MATCH TREE
+# In the middle of the counter, so that the compare bits reach both ends
 pmos mpa1 na x1 vdd 0.5
 pmos mpa2 na x2 vdd 0.5
 pmos mpa3 na x3 vdd 0.5
@@ -46,13 +46,6 @@ nmos mnp1 qm na vss 0.3
 nmos mnp2 qm nb vss 0.3
 align
 
-pmos mpr1 rst rstmb vdd 1.5
-pmos mpr2 rst en vdd 1.5
-nmos mnr1 rst rstmb nr1 1
-nmos mnr2 nr1 en vss 1
-pmos mpr4 rstb rst vdd 1
-nmos mnr4 rstb rst vss 0.6
-align
 
 xnor xx3 q2 qb2 word_lo3 x3
 inv xi2 q2 qb2
@@ -143,6 +136,16 @@ pmos mpm7 rstmb rq vdd 0.6
 nmos mnm7 rstmb rq vss 0.3
 pmos mpm8 rstm rstmb vdd 1.2
 nmos mnm8 rstm rstmb vss 0.6
+align
+
+# RESET DRIVERS
+# Beside the pulse, because rstmb has a weak driver and rst a strong one
+pmos mpr1 rst rstmb vdd 1.5
+pmos mpr2 rst en vdd 1.5
+nmos mnr1 rst rstmb nr1 1
+nmos mnr2 nr1 en vss 1
+pmos mpr4 rstb rst vdd 1
+nmos mnr4 rstb rst vss 0.6
 align
 
 # WORD SELECT
