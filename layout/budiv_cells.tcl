@@ -1,7 +1,5 @@
-# DRAWING RULES
-# Lengths in nm. The kit's generator draws each transistor with its contacts and first metal only. Vias, columns
-# and tracks are ours, because the generator's own Via1 on a narrow device lands 0.08 um from its gate pad (M2.b).
-
+# SETTINGS
+# Lengths in nm
 namespace eval budiv {
     variable column 420
     variable track 700
@@ -29,7 +27,9 @@ proc budiv::supply {net} {
 }
 
 # DEVICE CELLS
-# One generated cell for each type and width, with its gate pad on the channel's side
+# One generated cell for each type and width, with its gate pad on the channel's side. The generator draws
+# contacts and first metal only. Its own Via1 on a narrow device lands 0.08 um from the gate pad (M2.b), so the
+# vias are ours.
 
 proc budiv::device_cell {type w} {
     variable made
@@ -261,9 +261,9 @@ proc budiv::column_start {device terminal} {
 }
 
 # CHANNEL
-# Every net gets one Metal3 track in the channel between the rows. The channel is as tall as the most nets that
-# pass one place. Longest nets are placed first, and each net takes the free track nearest the row that holds
-# most of its terminals, so a net local to one row has short columns.
+# Every net gets one Metal3 track in the channel between the rows. Longest nets are placed first, each on the free
+# track nearest the middle, shifted a little towards the row that holds most of its terminals. Nets then gather
+# in the middle wherever few of them pass, and the rows there close in on them.
 
 proc budiv::terminals {} {
     variable devices
