@@ -3,7 +3,11 @@
 namespace eval budiv {
     variable column 420
     variable track 700
-    variable cell_gap 600
+    variable cell_gap 700
+    variable express_span 30000
+    variable express_gap 12000
+    variable express_reach 6000
+    variable express_pitch 600
     variable devices {}
     variable cursor 0
     variable pins {}
@@ -316,10 +320,77 @@ proc budiv::free {taken left right} {
     return 1
 }
 
+# Places between leaves, where no column stands, for the risers of express lines
+proc budiv::slots {} {
+    variable devices
+    foreach device $devices {
+        set r [dict get $device region]
+        set x1 [expr {[dict get $device x] - [side_width [dict get $device d]]}]
+        set x2 [expr {[dict get $device x] + [side_width [dict get $device s]]}]
+        if {![info exists from($r)]} {
+            set from($r) $x1
+            set to($r) $x2
+        }
+        set from($r) [expr {min($from($r), $x1)}]
+        set to($r) [expr {max($to($r), $x2)}]
+    }
+    set regions [lsort -integer [array names from]]
+    set found {}
+    for {set i 1} {$i < [llength $regions]} {incr i} {
+        lappend found [expr {($to([lindex $regions $i-1]) + $from([lindex $regions $i])) / 2}]
+    }
+    return $found
+}
+
+# A long net is cut where its terminals leave a wide gap. Each piece keeps a track of its own, and a Metal4 riser
+# between two leaves joins it to a Metal5 line over the channel, so that the channel carries no long net past
+# leaves it does not serve.
+proc budiv::pieces {xs slots taken} {
+    variable express_gap
+    variable express_reach
+    set xs [lsort -integer $xs]
+    set groups [list [list [lindex $xs 0]]]
+    foreach x [lrange $xs 1 end] {
+        if {$x - [lindex $groups end end] > $express_gap} {
+            lappend groups [list $x]
+        } else {
+            lset groups end [concat [lindex $groups end] $x]
+        }
+    }
+    if {[llength $groups] < 2} {
+        return {}
+    }
+    set found {}
+    foreach group $groups {
+        set low [lindex $group 0]
+        set high [lindex $group end]
+        set centre [expr {($low + $high) / 2}]
+        set best ""
+        foreach slot $slots {
+            if {$slot in $taken || $slot < $low - $express_reach || $slot > $high + $express_reach} {
+                continue
+            }
+            if {$best eq "" || abs($slot - $centre) < abs($best - $centre)} {
+                set best $slot
+            }
+        }
+        if {$best eq ""} {
+            return {}
+        }
+        lappend taken $best
+        lappend found [list $low $high $best]
+    }
+    return $found
+}
+
 proc budiv::channel {} {
     variable pins
+    variable express_span
     set intervals {}
     set lean {}
+    set risers {}
+    set slots [slots]
+    set taken {}
     foreach {net entries} [terminals] {
         set xs {}
         set balance 0
@@ -327,15 +398,33 @@ proc budiv::channel {} {
             lappend xs [lindex $entry 0]
             incr balance [expr {-[lindex $entry 1]}]
         }
-        set left [expr {[tcl::mathfunc::min {*}$xs] - 150}]
-        set right [expr {max([tcl::mathfunc::max {*}$xs] + 150, $left + 800)}]
-        lappend intervals [list $net $left $right]
-        dict set lean $net $balance
+        set pieces {}
+        if {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs] > $express_span} {
+            set pieces [pieces $xs $slots $taken]
+        }
+        if {$pieces eq ""} {
+            set pieces [list [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] ""]]
+        }
+        set k 0
+        foreach piece $pieces {
+            lassign $piece low high slot
+            if {$slot ne ""} {
+                lappend taken $slot
+                dict lappend risers $net [list $slot $net#$k]
+                set low [expr {min($low, $slot)}]
+                set high [expr {max($high, $slot)}]
+            }
+            set left [expr {$low - 150}]
+            set right [expr {max($high + 150, $left + 800)}]
+            lappend intervals [list $net#$k $left $right]
+            dict set lean $net#$k $balance
+            incr k
+        }
     }
     foreach pin $pins {
         lassign $pin net x
-        lappend intervals [list $net $x [expr {$x + 800}]]
-        dict set lean $net 0
+        lappend intervals [list $net#0 $x [expr {$x + 800}]]
+        dict set lean $net#0 0
     }
     set count [density $intervals]
 
@@ -347,8 +436,8 @@ proc budiv::channel {} {
     set used [lrepeat $count {}]
     set assigned {}
     foreach entry $order {
-        lassign $entry net left right
-        set balance [dict get $lean $net]
+        lassign $entry key left right
+        set balance [dict get $lean $key]
         set wanted [expr {$count / 2 + ($balance > 0 ? 2 : $balance < 0 ? -2 : 0)}]
         set best -1
         for {set i 0} {$i < [llength $used]} {incr i} {
@@ -361,9 +450,20 @@ proc budiv::channel {} {
             lappend used {}
         }
         lset used $best [concat [lindex $used $best] [list [list $left $right]]]
-        dict set assigned $net [list $best $left $right]
+        dict set assigned $key [list $best $left $right]
     }
-    return $assigned
+    return [dict create tracks $assigned risers $risers]
+}
+
+# The piece of a net's track that serves a place
+proc budiv::piece_at {tracks net x} {
+    foreach key [dict keys $tracks $net#*] {
+        lassign [dict get $tracks $key] index left right
+        if {$left <= $x && $x <= $right} {
+            return $key
+        }
+    }
+    error "no track of $net at $x"
 }
 
 # ROUTE AND DRAW
@@ -377,7 +477,8 @@ proc budiv::build {} {
     variable vss_rail
 
     # Tracks passing each leaf
-    set tracks [channel]
+    set routes [channel]
+    set tracks [dict get $routes tracks]
     set p_height 0
     set n_height 0
     foreach device $devices {
@@ -433,10 +534,10 @@ proc budiv::build {} {
     set places {}
     set left [expr {$from([lindex $regions 0]) - 300}]
     set right [expr {$to([lindex $regions end]) + 300}]
-    foreach {net entry} $tracks {
+    foreach {key entry} $tracks {
         lassign $entry index x1 x2
         set y [expr {$index * $track}]
-        dict set places $net $y
+        dict set places $key $y
         paint_box metal3 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
     }
 
@@ -447,7 +548,7 @@ proc budiv::build {} {
         set via [expr {$sign < 0 ? "via2" : "via3"}]
         foreach entry [columns $device] {
             lassign $entry net x - terminal
-            set y [dict get $places $net]
+            set y [dict get $places [piece_at $tracks $net $x]]
             set start [column_start $device $terminal]
             set end [expr {$y + $sign * 150}]
 
@@ -457,6 +558,45 @@ proc budiv::build {} {
             }
             paint_box $metal [expr {$x - 100}] $start [expr {$x + 100}] $end
             paint_box $via [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+        }
+    }
+
+    # Express lines
+    variable express_pitch
+    set lines {}
+    foreach {net list} [dict get $routes risers] {
+        set xs {}
+        foreach riser $list {
+            lappend xs [lindex $riser 0]
+        }
+        lappend lines [list $net [expr {[tcl::mathfunc::min {*}$xs] - 150}] [expr {[tcl::mathfunc::max {*}$xs] + 150}]]
+    }
+    set ends {}
+    foreach line [lsort -integer -index 1 $lines] {
+        lassign $line net x1 x2
+        set found -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 250 <= $x1} {
+                set found $i
+                break
+            }
+        }
+        if {$found < 0} {
+            set found [llength $ends]
+            lappend ends $x2
+        } else {
+            lset ends $found $x2
+        }
+        set y5 [expr {$found * $express_pitch}]
+        paint_box metal5 $x1 [expr {$y5 - 100}] $x2 [expr {$y5 + 100}]
+        foreach riser [dict get $routes risers $net] {
+            lassign $riser x key
+            set y3 [dict get $places $key]
+            set y1 [expr {min($y3, $y5) - 150}]
+            set y2 [expr {max(max($y3, $y5) + 150, $y1 + 750)}]
+            paint_box metal4 [expr {$x - 100}] $y1 [expr {$x + 100}] $y2
+            paint_box via3 [expr {$x - 100}] [expr {$y3 - 100}] [expr {$x + 100}] [expr {$y3 + 100}]
+            paint_box via4 [expr {$x - 100}] [expr {$y5 - 100}] [expr {$x + 100}] [expr {$y5 + 100}]
         }
     }
 
@@ -487,7 +627,7 @@ proc budiv::build {} {
         }
     }
 
-    return [dict create tracks $places left $left right $right]
+    return [dict create tracks $tracks places $places left $left right $right]
 }
 
 # PORTS
@@ -506,8 +646,12 @@ proc budiv::label_ports {layout ports} {
             set y [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}]
             set layer metal1
         } else {
-            set y [dict get $tracks $net]
             set x [pin_place $net]
+            if {[catch {piece_at $tracks $net $x} key]} {
+                set key [lindex [dict keys $tracks $net#*] 0]
+                set x [expr {[lindex [dict get $tracks $key] 1] + 150}]
+            }
+            set y [dict get $layout places $key]
             set layer metal3
         }
         box [um [expr {$x - 50}]] [um [expr {$y - 50}]] [um [expr {$x + 50}]] [um [expr {$y + 50}]]
