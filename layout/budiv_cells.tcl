@@ -1,7 +1,7 @@
 # SETTINGS
 # Lengths in nm
 namespace eval budiv {
-    variable column 420
+    variable column 500
     variable track 700
     variable cell_gap 700
     variable express_span 30000
