@@ -111,6 +111,14 @@ pmos mpm5 matchb wb0 pm1 1
 pmos mpm6 matchb ql pm1 1
 align
 
+# WORD SELECT
+# Beside the match gate and the arming latch, which take w0 and wb0 within a half-period of a match
+dff xsel rstm wb0 en sel0
+pmos mps0 selb0 sel0 vdd 0.6
+nmos mns0 selb0 sel0 vss 0.3
+align
+wsel xw0 sel0 selb0 word_hi0 word_lo0 w0 wb0
+
 # RESET PULSE
 pmos mpl1 rq matchb vdd 1
 pmos mpl2 rq rqb vdd 1
@@ -147,13 +155,6 @@ nmos mnr2 nr1 en vss 1
 pmos mpr4 rstb rst vdd 1
 nmos mnr4 rstb rst vss 0.6
 align
-
-# WORD SELECT
-dff xsel rstm wb0 en sel0
-pmos mps0 selb0 sel0 vdd 0.6
-nmos mns0 selb0 sel0 vss 0.3
-align
-wsel xw0 sel0 selb0 word_hi0 word_lo0 w0 wb0
 
 # OUTPUT
 dff xfrm rstm fq en fq
