@@ -46,7 +46,6 @@ nmos mnp1 qm na vss 0.3
 nmos mnp2 qm nb vss 0.3
 align
 
-
 xnor xx3 q2 qb2 word_lo3 x3
 inv xi2 q2 qb2
 tffn xff2 y1 rst q2 y2
