@@ -21,7 +21,7 @@ def main(argv):
     view.load_layer_props(LAYERS)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 360)
+    view.save_image(png, 1600, 240)
     return 0
 
 
