@@ -7,7 +7,7 @@ namespace eval budiv {
     variable express_span 30000
     variable express_gap 12000
     variable express_reach 6000
-    variable express_pitch 600
+    variable express_pitch 1200
     variable devices {}
     variable cursor 0
     variable pins {}
