@@ -44,7 +44,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: ctrl layout
+signoff: ctrl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # RATIO SWEEP

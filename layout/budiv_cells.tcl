@@ -3,7 +3,7 @@
 namespace eval budiv {
     variable column 500
     variable track 700
-    variable cell_gap 700
+    variable cell_gap 760
     variable express_span 30000
     variable express_gap 12000
     variable express_reach 6000
@@ -683,13 +683,7 @@ proc budiv::pin_place {net} {
 # LEAF CELLS
 # Each takes its instance name and the nets on its ports, as in the schematic. Inner nets are named instance_net.
 
-proc budiv::inv {name a y} {
-    pmos ${name}_mp $y $a vdd 0.8
-    nmos ${name}_mn $y $a vss 0.4
-    align
-}
-
-proc budiv::tff0 {name clk gq ck rst enb q y} {
+proc budiv::tff0 {name clk gq ck rq enb q y} {
     set n ${name}_
     pmos ${n}mp1 ${n}x $q vdd 0.3
     pmos ${n}mpv ${n}vg $gq vdd 5
@@ -697,7 +691,8 @@ proc budiv::tff0 {name clk gq ck rst enb q y} {
     pmos ${n}mp2a $y ${n}x ${n}b 3
     pmos ${n}mp3a ${n}c $y ${n}vg 1.5
     pmos ${n}mp3b $q $clk ${n}c 1.5
-    pmos ${n}mpa1 ${n}gb $rst vdd 0.5
+    pmos ${n}mpa1 ${n}gb $rq ${n}pa 1
+    pmos ${n}mpa4 ${n}pa $enb vdd 1
     pmos ${n}mpa2 ${n}gb $ck vdd 0.5
     pmos ${n}mpa3 ${n}g ${n}gb vdd 0.6
     nmos ${n}mn1a ${n}a $q vss 0.3
@@ -706,40 +701,70 @@ proc budiv::tff0 {name clk gq ck rst enb q y} {
     nmos ${n}mn2 $y $clk vss 0.4
     nmos ${n}mne $y $enb vss 0.15
     nmos ${n}mn3 $q $y vss 0.8
-    nmos ${n}mna1 ${n}gb $rst ${n}g1 0.6
-    nmos ${n}mna2 ${n}g1 $ck vss 0.6
+    nmos ${n}mna1 ${n}gb $ck ${n}g1 1
+    nmos ${n}mna2 ${n}g1 $rq vss 1
+    nmos ${n}mna4 ${n}g1 $enb vss 0.5
     nmos ${n}mna3 ${n}g ${n}gb vss 0.3
     nmos ${n}mnr $q ${n}g vss 0.8
     align
 }
 
-proc budiv::tffn {name ck rst q y} {
-    set n ${name}_
-    pmos ${n}mp1 ${n}x $q vdd 0.3
-    pmos ${n}mp2b ${n}b $ck vdd 3
-    pmos ${n}mp2a $y ${n}x ${n}b 3
-    pmos ${n}mp3a ${n}c $y vdd 1
-    pmos ${n}mp3b $q $ck ${n}c 1
-    nmos ${n}mn1a ${n}a $q vss 0.3
-    nmos ${n}mn1b ${n}x $ck ${n}a 0.3
-    nmos ${n}mn2 $y $ck vss 0.3
-    nmos ${n}mn3 $q $y vss 0.4
-    nmos ${n}mnr $q $rst vss 0.5
-    align
-}
-
-proc budiv::tffp {name ck rstb o y} {
+proc budiv::tffp {name ck rstb rqb o y} {
     set n ${name}_
     pmos ${n}mp1a ${n}a $o vdd 0.3
     pmos ${n}mp1b ${n}x $ck ${n}a 0.3
     pmos ${n}mp2 $y $ck vdd 0.4
-    pmos ${n}mp3 $o $y vdd 0.8
+    pmos ${n}mp3 $o $y vdd 2
     pmos ${n}mpr $o $rstb vdd 0.6
+    pmos ${n}mpr2 $o $rqb vdd 0.6
     nmos ${n}mn1 ${n}x $o vss 0.3
     nmos ${n}mn2a $y ${n}x ${n}b 1.5
     nmos ${n}mn2b ${n}b $ck vss 1.5
+    nmos ${n}mn3a $o $ck ${n}c 1
+    nmos ${n}mn3b ${n}c $y vss 1
+    align
+}
+
+proc budiv::tffu {name ck rst rstb o} {
+    set n ${name}_
+    pmos ${n}mp1a ${n}a $o vdd 0.3
+    pmos ${n}mp1b ${n}x $ck ${n}a 0.3
+    pmos ${n}mp2 ${n}y $ck vdd 0.4
+    pmos ${n}mp3 $o ${n}y vdd 0.8
+    pmos ${n}mpr $o $rstb vdd 0.6
+    nmos ${n}mn1 ${n}x $o vss 0.3
+    nmos ${n}mn2a ${n}y ${n}x ${n}b 1
+    nmos ${n}mn2b ${n}b $ck vss 1
     nmos ${n}mn3a $o $ck ${n}c 0.6
-    nmos ${n}mn3b ${n}c $y vss 0.6
+    nmos ${n}mn3b ${n}c ${n}y vss 0.6
+    nmos ${n}mnr ${n}y $rst vss 0.6
+    align
+}
+
+proc budiv::hff {name ck d rst rstb qb} {
+    set n ${name}_
+    pmos ${n}mp1a ${n}a $d vdd 0.5
+    pmos ${n}mp1b ${n}x $ck ${n}a 0.5
+    pmos ${n}mp2 ${n}y $ck vdd 0.4
+    pmos ${n}mp3 $qb ${n}y vdd 1
+    pmos ${n}mpr $qb $rstb vdd 0.6
+    nmos ${n}mn1 ${n}x $d vss 0.3
+    nmos ${n}mn2a ${n}y ${n}x ${n}b 1
+    nmos ${n}mn2b ${n}b $ck vss 1
+    nmos ${n}mn3a $qb $ck ${n}c 0.8
+    nmos ${n}mn3b ${n}c ${n}y vss 0.8
+    nmos ${n}mnr ${n}y $rst vss 0.6
+    align
+}
+
+proc budiv::xnorf {name b bb w x} {
+    set n ${name}_
+    pmos ${n}mpw ${n}wb $w vdd 0.3
+    pmos ${n}mp1 $x ${n}wb $b 0.8
+    pmos ${n}mp2 $x $w $bb 0.8
+    nmos ${n}mnw ${n}wb $w vss 0.15
+    nmos ${n}mn1 $x $w $b 0.8
+    nmos ${n}mn2 $x ${n}wb $bb 0.8
     align
 }
 
@@ -781,5 +806,12 @@ proc budiv::xnor {name b bb w x} {
     nmos ${n}mnw ${n}wb $w vss 0.15
     nmos ${n}mn1 $x $w $b 0.4
     nmos ${n}mn2 $x ${n}wb $bb 0.4
+    align
+}
+
+proc budiv::inv {name a y} {
+    set n ${name}_
+    pmos ${n}mp $y $a vdd 0.8
+    nmos ${n}mn $y $a vss 0.4
     align
 }
