@@ -4,53 +4,6 @@ set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "budiv_div.gds
 load budiv_div -silent
 namespace eval budiv {
 
-# ZERO STATES
-# Static decodes of the words for N=2 and N=3, at the left end with the word pins they read
-pmos mpz1 nz3 match_hi1 vdd 0.6
-pmos mpz2 zl match_hi2 nz3 0.6
-nmos mnz1 zl match_hi1 vss 0.3
-nmos mnz2 zl match_hi2 vss 0.3
-align
-pmos mpz3 zb match_hi3 vdd 0.3
-pmos mpz6 zb zl vdd 0.3
-nmos mnz3 zb match_hi3 nz1 0.3
-nmos mnz6 nz1 zl vss 0.3
-align
-pmos mpz8 nz4 match_lo1 vdd 0.6
-pmos mpz9 zll match_lo2 nz4 0.6
-nmos mnz8 zll match_lo1 vss 0.3
-nmos mnz9 zll match_lo2 vss 0.3
-align
-pmos mpz10 zlb match_lo3 vdd 0.3
-pmos mpz11 zlb zll vdd 0.3
-nmos mnz10 zlb match_lo3 nz5 0.3
-nmos mnz11 nz5 zll vss 0.3
-align
-pmos mpz12 nz6 zlb vdd 1.2
-pmos mpz13 zs sel0 nz6 1.2
-nmos mnz12 zs zlb vss 0.4
-nmos mnz13 zs sel0 vss 0.4
-align
-
-# WORD SELECT
-# The select drivers sit in the middle of the eight word bits. The low word bits face the match end of the
-# row, the upper ones the upper compare.
-wsel xw0 sel1 selb0 match_hi0 match_lo0 w0 wb0
-wsel xw1 sel1 selb0 match_hi1 match_lo1 l0 lb0
-wsel xw2 sel1 selb0 match_hi2 match_lo2 l1 lb1
-wsel xw3 sel1 selb0 match_hi3 match_lo3 force forceb
-dff xsel rstm wb0 en sel0
-pmos mps0 selb0 sel0 vdd 2.4
-nmos mns0 selb0 sel0 vss 1.2
-align
-pmos mps1 sel1 selb0 vdd 2.4
-nmos mns1 sel1 selb0 vss 1.2
-align
-wsel xw4 sel1 selb0 match_hi4 match_lo4 u0 ub0
-wsel xw5 sel1 selb0 match_hi5 match_lo5 u1 ub1
-wsel xw6 sel1 selb0 match_hi6 match_lo6 u2 ub2
-wsel xw7 sel1 selb0 match_hi7 match_lo7 u3 ub3
-
 # UPPER COUNTER
 # Flops in count order from the right, each beside its inverter and compare bit, with the compare tree in the
 # middle of the four
@@ -248,9 +201,57 @@ nmos mnr10 rstb rst vss 1
 align
 
 # OUTPUT
+# Beside the reset pulse, whose rstm clocks it
 dff xfrm rstm fq en fq
 pmos mpo frame fq vdd 3
 nmos mno frame fq vss 1.5
+align
+
+# WORD SELECT
+# Beside the reset pulse, whose rstm clocks the select flop. w0 and wb0 reach the match gate and both arms
+# past the reset drivers. The select drivers sit among the eight word bits.
+dff xsel rstm wb0 en sel0
+wsel xw0 sel1 selb0 match_hi0 match_lo0 w0 wb0
+wsel xw1 sel1 selb0 match_hi1 match_lo1 l0 lb0
+wsel xw2 sel1 selb0 match_hi2 match_lo2 l1 lb1
+pmos mps0 selb0 sel0 vdd 2.4
+nmos mns0 selb0 sel0 vss 1.2
+align
+pmos mps1 sel1 selb0 vdd 2.4
+nmos mns1 sel1 selb0 vss 1.2
+align
+wsel xw3 sel1 selb0 match_hi3 match_lo3 force forceb
+wsel xw4 sel1 selb0 match_hi4 match_lo4 u0 ub0
+wsel xw5 sel1 selb0 match_hi5 match_lo5 u1 ub1
+wsel xw6 sel1 selb0 match_hi6 match_lo6 u2 ub2
+wsel xw7 sel1 selb0 match_hi7 match_lo7 u3 ub3
+
+# ZERO STATES
+# Static decodes of the words for N=2 and N=3, at the right end with the word pins they read
+pmos mpz1 nz3 match_hi1 vdd 0.6
+pmos mpz2 zl match_hi2 nz3 0.6
+nmos mnz1 zl match_hi1 vss 0.3
+nmos mnz2 zl match_hi2 vss 0.3
+align
+pmos mpz3 zb match_hi3 vdd 0.3
+pmos mpz6 zb zl vdd 0.3
+nmos mnz3 zb match_hi3 nz1 0.3
+nmos mnz6 nz1 zl vss 0.3
+align
+pmos mpz8 nz4 match_lo1 vdd 0.6
+pmos mpz9 zll match_lo2 nz4 0.6
+nmos mnz8 zll match_lo1 vss 0.3
+nmos mnz9 zll match_lo2 vss 0.3
+align
+pmos mpz10 zlb match_lo3 vdd 0.3
+pmos mpz11 zlb zll vdd 0.3
+nmos mnz10 zlb match_lo3 nz5 0.3
+nmos mnz11 nz5 zll vss 0.3
+align
+pmos mpz12 nz6 zlb vdd 1.2
+pmos mpz13 zs sel0 nz6 1.2
+nmos mnz12 zs zlb vss 0.4
+nmos mnz13 zs sel0 vss 0.4
 align
 
 }
