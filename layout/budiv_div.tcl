@@ -120,6 +120,18 @@ pmos mpm2 pm1 w0 vdd 1
 pmos mpm3 pm1 qr2 vdd 1
 align
 
+# RESET LATCH
+# Beside the match gate, so that rq reaches the first flop and both arms short. Its delay chain follows the hold.
+pmos mpl1 rq matchb vdd 1
+pmos mpl2 rq rqb vdd 1
+pmos mpl3 rqb rn vdd 0.4
+pmos mpl4 rqb rq vdd 0.4
+nmos mnl1 rq matchb nl1 1
+nmos mnl2 nl1 rqb vss 1
+nmos mnl3 rqb rn nl2 0.4
+nmos mnl4 nl2 rq vss 0.4
+align
+
 # RISING-EDGE ARM
 pmos mpr5 qr2 clk pr2 1
 pmos mpr6 pr2 qr1b vdd 1
@@ -163,16 +175,7 @@ nmos mnc2 nc1 w0 nc2 1.5
 nmos mnc3 nc2 qr2 vss 1.5
 align
 
-# RESET PULSE
-pmos mpl1 rq matchb vdd 1
-pmos mpl2 rq rqb vdd 1
-pmos mpl3 rqb rn vdd 0.4
-pmos mpl4 rqb rq vdd 0.4
-nmos mnl1 rq matchb nl1 1
-nmos mnl2 nl1 rqb vss 1
-nmos mnl3 rqb rn nl2 0.4
-nmos mnl4 nl2 rq vss 0.4
-align
+# RESET DELAY
 pmos mpd1 d1 rq vdd 0.4
 nmos mnd1 d1 rq vss 0.2
 pmos mpd2 d2 d1 vdd 0.3
