@@ -559,3 +559,41 @@ Wide-line check built like the kit's deck
   once. The kit's own deck, run on the same case, also misses it for M2.e,
   and it passes an N+ strip that lies partly beyond 20 um of a tie (LU.b),
   so the project's script stands in for both rules.
+
+Drawing the divider
+  ``layout/budiv_cells.tcl`` places the kit's sg13_lv devices from Magic's
+  generators with their own vias turned off, PMOS in one row and NMOS in
+  another around one Metal3 channel, and ``layout/budiv_div.tcl`` builds
+  the divider from leaf procedures generated from the schematic's
+  subcircuits. Four rule faults were met: the generator's vias landed
+  0.08 um from the gate pad (M1.b, M2.b, V1.b) and lone pads broke M1.d and
+  M2.d, so our own vias sit on lengthened pads; the n-well ended flush with
+  the n-tap strip (NW.e) and now runs 0.3 um beyond it; short gate columns
+  fell under the minimum area (M2.d), so columns are at least 0.75 um long;
+  and a channel track ended 0.20 um from the next leaf's pad beside a
+  riser (M3.b), so leaves stand 0.76 um apart.
+
+Drawn first-cut divider too slow
+  Drawn, the first-cut divider took 1357 fF of wiring on its first
+  placement and gave no frame edge on its extracted netlist at tt, N=9.
+  Twelve placements brought it to 404 fF (rst 28 against 3 fF estimated,
+  qm 16.6 against 1 fF), where it counted N=9 at tt but missed N=2, 3, 10
+  and 63 and N=9 at ss_cold. The schematic's estimates were about five
+  times too low. That drawing was replaced by one of the ninth divider.
+
+Drawn ninth divider too slow
+  The ninth divider drawn takes 6422 um2 and 989 fF of wiring against
+  138.5 fF of estimates (clk 38.5 against 3 fF, rst 49.5 against 4 fF, rq
+  30.5 against 1 fF). It passes the kit deck's DRC, ``make rules`` and LVS
+  against the schematic without its wire loads, but on its extracted
+  netlist at tt N=3, 9, 10 and 63 are 2 periods long and N=2 stops
+  (divider bench, extracted layout, a scratch configuration with the
+  layout key). The reset pulse lasts 1.12 ns against about 0.6 ns on the
+  schematic, so the first flop is still held at the next falling edge.
+  Moving the word select beside the reset pulse cut w0 from 59.5 to
+  20.6 fF, and moving the reset latch beside the match gate cut matchb
+  from 17.9 to 12.8 fF, but neither mended the count. At ss_cold the
+  divider bench finds no operating point on the extracted netlist. The
+  next step is a placement that keeps rq, rst and the delay chain short,
+  with the schematic's estimates raised to what the drawing gives.
+
