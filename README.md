@@ -38,55 +38,72 @@ per-period path.
 Results
 -------
 
-Every figure below is from the schematic (no block is drawn yet), with
-junction areas and estimated wire loads, and comes from the CI run on a
-clean clone (`.ci/run`, which runs `signoff run` on each configuration)
-unless the row names another run. Rows not met stand in `signoff/pending`
-with their best figures.
+Every figure below is from the schematic, with junction areas and estimated
+wire loads, from `signoff sim` runs of each bench on the blocks as committed
+(the integration runs before the last CI run), unless the row names another
+run. The CI run on a clean clone (`.ci/run`, which runs `signoff run` on
+each configuration) judges every row again. Rows not met stand in
+`signoff/pending` with their best figures.
 
 | Row | Limit | Figure |
 |---|---|---|
-| lock_low_band, N=12 | at most 40 cycles | 32 (tt), 40 (ss_hot), 24 (ff_cold); 41 at ss_cold and ff_hot, not met |
-| lock_high_band, N=32, tt | at most 40 cycles | 33 |
-| power at 800 MHz, tt | at most 1.6 mW | 0.607 mW |
-| power at 300 MHz, tt | none | 0.322 mW |
-| vco_low_band_bottom | at most 250 MHz | 120 to 223 MHz; 256 MHz at ff_hot, not met |
-| vco_low_band_top | at least 400 MHz | 423 (ss_cold) to 621 MHz (ff_cold) |
-| vco_high_band_bottom | at most 400 MHz | 124 (ss_cold) to 332 MHz (ff_hot) |
-| vco_high_band_top | at least 800 MHz | 808 (ss_hot) to 1390 MHz (ff_cold) |
+| lock_low_band, N=12 | at most 40 cycles | 30 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
+| lock_high_band, N=32, tt | at most 40 cycles | 33 (earlier blocks, CI run before this one) |
+| power at 800 MHz, tt | at most 1.6 mW | 0.607 mW (earlier blocks, CI run before this one) |
+| power at 300 MHz, tt | none | 0.348 mW |
+| vco_low_band_bottom | at most 250 MHz | 150.7 (ss_cold) to 237.0 MHz (ff_cold) |
+| vco_low_band_top | at least 400 MHz | 442.0 (ss_cold) to 629.3 MHz (ff_cold) |
+| vco_high_band_bottom | at most 400 MHz | 155.7 (ss_cold) to 309.9 MHz (ff_hot) |
+| vco_high_band_top | at least 800 MHz | 846.1 (ss_cold) to 1395.4 MHz (ff_cold) |
 | cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
-| cp_mismatch_samples, tt | at most 5% | at most 1.81% (band 0) and 1.47% (band 1) over 20 samples |
-| amplifier_stability | at least 45 deg | 92.5 deg (ff_hot, band 0, 0.3 V) |
-| startup | at most 200 ns | 65 to 114 ns; ss_cold high band does not start, not met |
-| divider_count, divider_duty at 850 MHz | within 0.01, 47 to 53% | the first-cut divider, not met at ss_hot and ss_cold |
-| ripple_low_band, tt (stretch) | at most 3 mV | 56.0 mV, not met |
-| ripple_high_band, tt (stretch) | at most 3 mV | 41.4 mV, not met |
+| cp_mismatch_samples, tt | at most 5% | at most 3.50% (band 0) and 2.56% (band 1) over 20 samples |
+| amplifier_stability | at least 45 deg | 92.6 deg (ff_hot) |
+| startup | at most 200 ns | 70.4 to 80.6 ns at ss_hot and ss_cold in both bands |
+| divider_count at 850 MHz, ss_hot and ss_cold | within 0.01 | at most 1.2e-4 periods at N=2, 3, 9, 10 and 63 |
+| divider_duty at 850 MHz | 47 to 53% | 50.40 to 50.87% at N=9 and 10 |
+| divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 over 20 samples; 50.81 to 50.92% at N=10 over the 14 samples run so far |
+| divider_count_drawn | within 0.01 | not met: the drawn divider miscounts on its extracted netlist |
+| ripple_low_band, tt (stretch) | at most 3 mV | 58.2 mV, not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 41.4 mV (earlier blocks), not met |
 
 Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
 plan sets and the specification does not name.
 
 | Row | Window | Figure |
 |---|---|---|
-| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.59 to 0.85; 1.00 at ss_hot, not met |
-| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.51 to 0.85 |
-| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.60 at ss_cold; 0.43 to 3.19 elsewhere, not met |
-| VCO band margins | 238, 420, 380, 840 MHz | low band top and high band bottom met; 256 MHz at ff_hot and 808 to 819 MHz at the slow corners not met |
-| vco_duty at the clk pin | 45 to 55% | 50.7 to 55.1%; 55.4 to 60.3% at ss_hot and ff_hot, not met |
+| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.62 (ff_hot) to 0.78 (ss_cold) |
+| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.61 to 0.80 |
+| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.77 and 0.78 at the slow corners; 2.24 at tt and 2.57 to 3.14 at the fast corners, not met |
+| VCO band margins | 238, 420, 380, 840 MHz | met at every corner (237.0 MHz at ff_cold, 846.1 MHz at ss_cold) |
+| vco_duty at the clk pin | 45 to 55% | 50.8 to 54.3%; 55.5 and 56.2% at ff_hot, not met |
 | idle_current on vctrl, every corner | within 20 nA | -6.6 nA (ff_hot) to 0.13 nA |
-| idle_current_samples, tt | within 20 nA | -0.04 to 0.06 nA over 20 samples in each band |
+| idle_current_samples, tt | within 20 nA | -0.03 to 0.06 nA over 20 samples in each band |
 | balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
+| pump_start, cpstart bench | at most 200 ns | 0.2 to 35.4 ns |
+| divider_maximum, divmax bench | at least 1000 MHz | N=13 miscounts at 1000 MHz at ss_cold, not met; N=2 holds to 1100 MHz there |
 
 The lock bench also prints the pump current and Kvco at its lock point. Its
-pump run gives 12.17 and 12.04 uA up and down at tt, 24.68 and 24.19 uA at
-N=32, and 13.52 against 11.71 uA at ss_cold, where the cp bench finds the
-two within 0.04%. The
-VCO's top frequency at full control is 461 to 846 MHz at ss_cold and up to
-1682 MHz at ff_cold in the high band. The divider's maximum at ss_cold is
-still 450 MHz at N=32 (first cut), so the loop can outrun the divider there.
-Why the divider, the high band's Kvco and the slow-corner settling are still
-open, and what was tried, is in `doc/notes.rst`. The faults found in the plan
-and in the first landing, and the test that covers each, are in
-`doc/design_review.rst`.
+pump run gives 12.03 and 12.01 uA up and down at tt and 11.70 and 11.69 uA
+at ss_cold, now that the pump stays biased while en is low. N=32 in the
+high band from enable with vctrl at its preset settles in 2.02 us at
+ss_hot, but not within 90 reference cycles at ss_cold, where the VCO starts
+above the divider's maximum (enable bench). Why the high band's Kvco, the
+VCO's duty and the divider maximum are still open, and what was tried, is
+in `doc/notes.rst`. The faults found in the plan and in the landings, and
+the test that covers each, are in `doc/design_review.rst`.
+
+Layout
+------
+
+`make layout` draws the divider with Magic from `layout/budiv_div.tcl` into
+`build/layout/budiv_div.gds`, and `make picture` writes the picture below
+from it. The drawing has no DRC error in the kit's deck, passes `make rules`
+and matches the schematic in LVS once the schematic's wire loads are left
+out. It takes 6422 um2 (320.3 by 20.1 um). Its wiring is 989 fF against
+the schematic's 138.5 fF of estimates, and on its extracted netlist the
+divider still miscounts, so neither configuration uses the drawing yet.
+
+![Divider layout](doc/budiv_div_layout.png)
 
 Ratio sweep
 -----------
