@@ -48,8 +48,8 @@ each configuration) judges every row again. Rows not met stand in
 | Row | Limit | Figure |
 |---|---|---|
 | lock_low_band, N=12 | at most 40 cycles | 30 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
-| lock_high_band, N=32, tt | at most 40 cycles | 33 (earlier blocks, CI run before this one) |
-| power at 800 MHz, tt | at most 1.6 mW | 0.607 mW (earlier blocks, CI run before this one) |
+| lock_high_band, N=32, tt | at most 40 cycles | 31 |
+| power at 800 MHz, tt | at most 1.6 mW | 0.650 mW |
 | power at 300 MHz, tt | none | 0.348 mW |
 | vco_low_band_bottom | at most 250 MHz | 150.7 (ss_cold) to 237.0 MHz (ff_cold) |
 | vco_low_band_top | at least 400 MHz | 442.0 (ss_cold) to 629.3 MHz (ff_cold) |
@@ -64,7 +64,7 @@ each configuration) judges every row again. Rows not met stand in
 | divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 over 20 samples; 50.81 to 50.92% at N=10 over the 14 samples run so far |
 | divider_count_drawn | within 0.01 | not met: the drawn divider miscounts on its extracted netlist |
 | ripple_low_band, tt (stretch) | at most 3 mV | 58.2 mV, not met |
-| ripple_high_band, tt (stretch) | at most 3 mV | 41.4 mV (earlier blocks), not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 40.3 mV, not met |
 
 Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
 plan sets and the specification does not name.
@@ -83,8 +83,8 @@ plan sets and the specification does not name.
 | divider_maximum, divmax bench | at least 1000 MHz | N=13 miscounts at 1000 MHz at ss_cold, not met; N=2 holds to 1100 MHz there |
 
 The lock bench also prints the pump current and Kvco at its lock point. Its
-pump run gives 12.03 and 12.01 uA up and down at tt and 11.70 and 11.69 uA
-at ss_cold, now that the pump stays biased while en is low. N=32 in the
+pump run gives 12.03 and 12.01 uA up and down at tt, 24.21 and 24.16 uA at
+N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased while en is low. N=32 in the
 high band from enable with vctrl at its preset settles in 2.02 us at
 ss_hot, but not within 90 reference cycles at ss_cold, where the VCO starts
 above the divider's maximum (enable bench). Why the high band's Kvco, the
@@ -117,17 +117,22 @@ ratio_error 6.5e-05 periods and duty 50.08 to 52.65%, and was stopped at 56.
 Run times
 ---------
 
-The longest bench is the closed loop at N=32 in the high band at tt. In the
-CI run, with the machine's eight cores shared among all benches, every lock
-run had finished within 24 minutes of the start, against 61.5 minutes before
-the staircase search and the looser tolerance on KLU. The spec check of
-`signoff/budiv.toml` took 2748 s (46 minutes), its planted fault 337 s, and
-`signoff/budiv_div.toml` 514 s. The whole `.ci/run` on a clean clone took
-60.1 minutes and ended SIGNOFF OPEN on both configurations, with exit 0.
-That is above the plan's 40 minutes, because the pump's and the divider's 80
-mismatch samples and the other corner runs now take longer than the lock
-bench. Alone at tt the N=12 lock bench takes 13.4 minutes and the N=32 one
-17.3 minutes.
+The CI run on a clean clone of the previous landing took 60.1 minutes and
+ended SIGNOFF OPEN on both configurations, with exit 0, against the plan's
+40 minutes. Since then the startup bench runs 260 ns on KLU (148 s against
+about 330 s a run), the cp bench waits 270 ns before its aligned pulse
+instead of 1 us (120 s against 235 s a run), the divider bench runs on KLU
+(129 s against 146 s), each checked against a tight run of the same bench
+(design notes), and `make test` runs both configurations at once. The
+ninth divider, the cpstart bench and the divmax bench add runs.
+
+The CI run on a clean clone of this landing (`.ci/run` with an empty HOME)
+had not finished when these notes were written. `signoff/budiv_div.toml`
+ended SIGNOFF OPEN after 1472 s, run beside `signoff/budiv.toml`, and after
+43 minutes `signoff/budiv.toml` had finished its lock, loops, startup and
+vco benches with the cp, cpstart, divider and divmax benches still to run,
+so the whole run takes well over 40 minutes. Alone at tt the N=12 lock
+bench takes 13.4 minutes and the N=32 one 17.3 minutes.
 
 Pins
 ----
