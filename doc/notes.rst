@@ -541,6 +541,15 @@ VCO bench options
   against about 233 s in the CI run), because its 10 ps step sets the pace.
   The bench keeps its options.
 
+Pump bench wait
+  The cp bench held its detectors in reset for 990 ns so that every
+  balancer settled from an operating point that ngspice found only through
+  its transient fallback. With the pump biased while en is low the
+  operating point converges, and a wait of 270 ns gives the same figures as
+  the 1 us run at tt in band 0 and at ss_cold in band 1 (reset_ps 557.3
+  against 558.0 and 747.7 against 747.0, every other figure equal to four
+  digits) in 120 s against 235 s (cp bench, schematic).
+
 Divider bench options
   At reltol=1e-3 on KLU the divider bench gave the same figures as the
   tight run at tt, N=9 (ratio_error 4e-06, duty_pct 50.832%, reset_ps
