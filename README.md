@@ -47,7 +47,7 @@ each configuration) judges every row again. Rows not met stand in
 
 | Row | Limit | Figure |
 |---|---|---|
-| lock_low_band, N=12 | at most 40 cycles | 30 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
+| lock_low_band, N=12 | at most 40 cycles | 30 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot), the same in the CI run of this landing |
 | lock_high_band, N=32, tt | at most 40 cycles | 31 |
 | power at 800 MHz, tt | at most 1.6 mW | 0.650 mW |
 | power at 300 MHz, tt | none | 0.348 mW |
@@ -58,7 +58,7 @@ each configuration) judges every row again. Rows not met stand in
 | cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
 | cp_mismatch_samples, tt | at most 5% | at most 3.50% (band 0) and 2.56% (band 1) over 20 samples |
 | amplifier_stability | at least 45 deg | 92.6 deg (ff_hot) |
-| startup | at most 200 ns | 70.4 to 80.6 ns at ss_hot and ss_cold in both bands |
+| startup | at most 200 ns | 54.5 (ff_cold) to 80.7 ns (ss_cold, band 1), CI run of this landing |
 | divider_count at 850 MHz, ss_hot and ss_cold | within 0.01 | at most 1.2e-4 periods at N=2, 3, 9, 10 and 63 |
 | divider_duty at 850 MHz | 47 to 53% | 50.40 to 50.87% at N=9 and 10 |
 | divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 over 20 samples; 50.81 to 50.92% at N=10 over the 14 samples run so far |
