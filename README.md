@@ -61,7 +61,7 @@ each configuration) judges every row again. Rows not met stand in
 | startup | at most 200 ns | 54.5 (ff_cold) to 80.7 ns (ss_cold, band 1), CI run of this landing |
 | divider_count at 850 MHz, ss_hot and ss_cold | within 0.01 | at most 1.2e-4 periods at N=2, 3, 9, 10 and 63 |
 | divider_duty at 850 MHz | 47 to 53% | 50.40 to 50.87% at N=9 and 10 |
-| divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 over 20 samples; 50.81 to 50.92% at N=10 over the 14 samples run so far |
+| divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 and 50.81 to 50.92% at N=10 over 20 samples (CI run) |
 | divider_count_drawn | within 0.01 | not met: the drawn divider miscounts on its extracted netlist |
 | ripple_low_band, tt (stretch) | at most 3 mV | 58.2 mV, not met |
 | ripple_high_band, tt (stretch) | at most 3 mV | 40.3 mV, not met |
@@ -80,7 +80,7 @@ plan sets and the specification does not name.
 | idle_current_samples, tt | within 20 nA | -0.03 to 0.06 nA over 20 samples in each band |
 | balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
 | pump_start, cpstart bench | at most 200 ns | 0.2 to 35.4 ns |
-| divider_maximum, divmax bench | at least 1000 MHz | N=13 miscounts at 1000 MHz at ss_cold, not met; N=2 holds to 1100 MHz there |
+| divider_maximum, divmax bench | at least 1000 MHz | 1200 MHz at tt and ff_cold; N=3 and 13 miscount at 1000 MHz at ss_cold and ss_hot, not met, where N=2 holds to 1100 MHz (CI run) |
 
 The lock bench also prints the pump current and Kvco at its lock point. Its
 pump run gives 12.03 and 12.01 uA up and down at tt, 24.21 and 24.16 uA at
