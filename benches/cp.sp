@@ -89,6 +89,10 @@ couto outo 0 1p
 
 .control
 set num_threads=1
+
+* The pseudo-transient fallback of the operating point steps by 10 ns instead of 100 ns. With the
+* balancer's pair crossed, the default step failed at ss_cold.
+optran 1 1 1 10n 10u 0
 save i(vmeas) i(vleak) i(vouta) i(vouth) i(voutt) v(upa) v(dna) v(upo) v(dno) v(upt) v(vdd) v(xcpa.vbal) v(xcph.vbal)
 
 * MISMATCH, UP

@@ -312,6 +312,16 @@ Slow start after enable
   the plan's bias block draws nothing. A preset that starts the pump at its
   operating point without bias while disabled has not been tried.
 
+Planted fault without an operating point
+  With the balancer's NMOS pair crossed (the planted fault of the sign-off
+  configuration), the cp bench found no operating point at ss_cold in band 0
+  once the pump stayed biased while en is low. Its second sweep failed in
+  ngspice's pseudo-transient fallback with "timestep too small", so the row
+  read no value there and the fault was not counted as caught (CI run). The
+  bench now sets that fallback to 10 ns steps instead of 100 ns. The faulted
+  pump then gives 4.99 to 133.5% at every corner, and the sound pump gives
+  the same figures at all ten runs as before (cp bench, schematic).
+
 VCO switch in the bias block
   A 2 um PMOS in series between the VCO's output mirror and ib_vco, which
   sits near 0.45 V, dropped 231 mV at ss_cold for lack of gate drive, and the
