@@ -59,9 +59,10 @@ rrefl refl 0 10k
 xpfd vdd 0 refl frame en up upb dn dnb budiv_pfd
 cframe frame 0 20f
 
-* KLU at reltol 1e-3 left every figure of a tight run at tt, N=9 within 0.1 ps
+* KLU at reltol 1e-3 left every figure of a tight run at tt, N=9 within 0.1 ps, and a 20 ps step instead of 5 ps
+* moved duty by under 0.01% at ss_cold (see the design notes)
 .option reltol=1e-3 klu
-.tran 2p {tstop} 0 5p
+.tran 10p {tstop} 0 20p
 
 .control
 save v(frame) v(xdiv.rst) v(vdd) i(vsupdiv) v(nfin) v(nratio) v(en)

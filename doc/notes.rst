@@ -565,6 +565,13 @@ Divider bench options
   tight run at tt, N=9 (ratio_error 4e-06, duty_pct 50.832%, reset_ps
   586.93 against 586.91) in 91 s against 104 s.
 
+Divider bench step
+  The divider bench capped its step at 5 ps. At 20 ps it gives the same
+  ratio_error at ss_cold for N=9 and 63, duty 50.395 against 50.402% at
+  N=9 and 50.068 against 50.068% at N=63, reset_ps 581.2 against 573.7
+  and div_power_uw within 0.3%, in 45 s against 146 s at N=9 and 271 s
+  against 655 s in the CI run at N=63 (divider bench, schematic).
+
 Layout
 ------
 
