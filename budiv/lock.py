@@ -11,7 +11,7 @@ REFERENCE_HZ = 25e6
 WINDOW_CYCLES = 8
 TOLERANCE = 1e-3
 START_OFFSET_V = 0.060
-RUN_CYCLES = 64
+RUN_CYCLES = 56
 BIAS_A = 20e-6
 # ngspice caps its step at tstep, and 40 ps still puts 30 points in an 800 MHz period
 STEP = "40p"

@@ -572,6 +572,39 @@ Divider bench step
   and div_power_uw within 0.3%, in 45 s against 146 s at N=9 and 271 s
   against 655 s in the CI run at N=63 (divider bench, schematic).
 
+Pump bench step
+  A maximum step of 250 ps on the cp bench's transient halved its run time
+  and gave the sound pump's figures unchanged, but with the balancer's pair
+  crossed at ss_cold in band 0 the bench then lost its upt_on measure and
+  read no value, so the planted fault was no longer caught. The bench keeps
+  its step.
+
+VCO bench step
+  A maximum step of 20 ps instead of 10 ps on the vco bench took 258 s
+  against 276 s at tt in the high band, with the two runs side by side,
+  and moved f_top_mhz from 1142.0 to 1139.6 and duty_pct from 53.37 to
+  53.45 (vco bench, schematic). Seven percent is not worth the shift, so
+  the bench keeps its 10 ps step.
+
+Control words tied to the rails
+  The control logic only decodes the static ratio pins, so we tried taking
+  its words from an operating point of the synthesised logic and tying the
+  divider's match inputs to those rails in the lock bench's decks. The
+  closed loop then ran about 1.46 times faster, with power_mw 0.3484 and
+  first_edge_ns 50.877 as before, but settle_cycles read 31 against 30 at
+  tt, N=12 (lock bench, schematic). Ideal rails also stand in for a block
+  between the macro's blocks, which the benches do not allow, so the lock
+  bench keeps the synthesised logic in the loop.
+
+Closed loop length
+  The lock bench ran its closed loop for 64 reference cycles, where the
+  row's limit is 40 and the power is read over the last 16. Cut after 56
+  cycles, two full runs give their own settle_cycles and power_mw again,
+  31 and 0.3484 mW at tt (the run with tied words above) and 40 and
+  0.2831 mW at ss_hot (lock bench, schematic, N=12), so the bench now runs
+  56 cycles. A window that strays
+  after 56 cycles would not be seen, as with any run length.
+
 Layout
 ------
 

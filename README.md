@@ -114,6 +114,38 @@ ratio that prints no figure. It has not been run to the end on the current
 divider. An earlier run at tt passed ratios 2 to 54, with the worst
 ratio_error 6.5e-05 periods and duty 50.08 to 52.65%, and was stopped at 56.
 
+Crossings
+---------
+
+`make crossings` ran each block's shortest bench once, outside CI, at the
+three corners of `signoff/crossings.toml` where the specification's ranges
+cross: ff_lowv_hot (ff, 1.08 V, 125 C), ss_bcs (ss, 1.08 V, -40 C, res and
+cap at bcs) and ff_wcs (ff, 1.32 V, 125 C, res and cap at wcs). The slow,
+1.08 V, -40 C crossing is the locked ss_cold corner and runs in CI. Every
+figure is from the schematic, in the runs `build/signoff/crossings` (cp,
+loops, divider, startup) and `build/signoff/crossings_vco` (vco) of this
+landing's blocks.
+
+| Bench, figure | ff_lowv_hot | ss_bcs | ff_wcs |
+|---|---|---|---|
+| vco, low band bottom and top (MHz) | 261.1 (not met), 658.1 | 183.0, 521.3 | 194.4, 488.8 |
+| vco, high band bottom and top (MHz) | 445.5 (not met), 1248.9 | 187.5, 957.3 | 261.0, 1108.4 |
+| vco, Kvco at 300 and 800 MHz (GHz/V) | 0.70, 2.38 (not met) | 1.03 (not met), 1.49 (not met) | 0.78, 2.09 (not met) |
+| vco, duty at the clk pin, low and high band | 55.1, 53.6% (55.1 not met) | 50.8, 52.2% | 56.3, 55.2% (both not met) |
+| cp, mismatch | 0.035 to 0.049% | 0.040 to 0.106% | 0.089 to 0.097% |
+| cp, idle current on vctrl | -6.78 nA | 0.04 nA | -6.56 nA |
+| loops, balancer phase margin | 93.4 deg | 99.7 deg | 107.5 deg |
+| loops, balancer DC gain | 47.1 dB | 50.1 dB | 51.1 dB |
+| divider at 850 MHz, count error at N=2, 3, 9, 10, 63 | within 4.5e-5 | within 4.5e-5 | within 4.5e-5 |
+| divider, duty at N=9 and 10 | 50.33, 50.51% | 50.41, 50.88% | 50.23, 50.37% |
+| startup, band 0 and 1 | 56.8, 61.9 ns | 69.6, 77.5 ns | 60.3, 62.0 ns |
+
+The pump, its balancer, the divider and the start meet every row at all
+three crossings. The VCO does not. At ff with 1.08 V and 125 C both bands'
+bottoms are too high, because the pair centres follow vdd down while the
+fast ring does not slow, and the duty at the clk pin leaves 45 to 55% at the
+fast corners. These misses stand in `signoff/pending` under crossings.
+
 Run times
 ---------
 
@@ -210,7 +242,7 @@ VCO runs with a staircase on the control, reads the pump's currents at that
 voltage from a short run of the pump, takes the first frame edge from a
 short run of the loop itself, then starts the closed loop with ref's first
 edge on frame's and both filter capacitors 60 mV above the locked voltage,
-and runs 64 reference cycles. Its own decks run at reltol=1e-3 on the KLU
+and runs 56 reference cycles. Its own decks run at reltol=1e-3 on the KLU
 solver (see the design notes for the check against a tight run). settle_cycles
 is the end of the first window of eight reference cycles from which every
 later window holds the mean VCO period within 0.1% of the target, with the
