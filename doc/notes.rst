@@ -207,6 +207,33 @@ Divider maximum bench
   first-cut divider does not hold steady. It was dropped for the divmax
   bench's fixed grid of three frequencies.
 
+Divider at N=4 at the slow corners (open)
+  The ratio sweep at ss_cold found N=4 dividing by 12, and a run by hand
+  at ss_hot gives the same. After a rising-edge match at N=4 the next match
+  fires two input periods later, so the hold on the rising-edge arm (hcb)
+  must release and the first arming latch must take the decode within the
+  first period. At ss_cold the reset latch lets go about 0.65 ns after the
+  match, just after the next falling edge, so hcb is pulled up for only
+  the last 150 ps of that low phase. When clk rises it shares its charge
+  with the discharged nodes of its own pull-down stack and sags from 1.01
+  to 0.76 V, and the first latch, whose decode arrives 270 ps into the
+  high phase, only reaches 0.78 V and misses. N=2 and N=3 have arms of
+  their own for this window, and N=5 and above have a period more.
+  Two trials by hand at ss_cold, N=4 (divider bench, schematic):
+
+  - qr2 at the top of hcb's pull-down stack and clk at the bottom, so hcb
+    no longer shares its charge. The first three matches then come two
+    periods apart, but the fourth reset pulse ends later still and hcb
+    rises only to 0.71 V, so that match is missed (divides by 4, then 12).
+  - the same with a weak half keeper on hcb. Every match then fires, but
+    each one later than the last after its rising edge (0.03, then 0.14
+    periods), because the arm arrives after the clock edge and the next
+    reset ends later in turn, so the count still drifts (ratio_error 0.17).
+
+  Neither went into the divider. The loop from match through reset to the
+  next arm needs to be shorter than two periods at the slow corners, for
+  example with an arm for N=4 taken from the match itself, as N=2 has.
+
 Pump
 ----
 

@@ -110,9 +110,26 @@ Ratio sweep
 
 `make sweep` runs the divider bench at 850 MHz for every ratio from 2 to 63
 at tt and at ss_cold and prints a pass or fail line for each, failing a
-ratio that prints no figure. It has not been run to the end on the current
-divider. An earlier run at tt passed ratios 2 to 54, with the worst
-ratio_error 6.5e-05 periods and duty 50.08 to 52.65%, and was stopped at 56.
+ratio whose count is off by more than 0.01 periods, whose duty leaves 47 to
+53%, or which prints no figure. The runs of this landing's divider (schematic,
+`build/sweep/tt` and `build/sweep/ss_cold`, with ratios 26 to 63 at tt
+rerun in a second pass after the first was stopped) give the table below.
+
+| Corner | Passed | Worst count error | Duty |
+|---|---|---|---|
+| tt | 62 of 62 | 8e-05 periods (N=61) | 50.04 (N=63) to 52.68% (N=2) |
+| ss_cold | 60 of 62 | 7.5e-05 periods (N=48) | 50.06 (N=61) to 51.46% (N=6) over the passing ratios |
+
+The two misses at ss_cold:
+
+| Ratio | Figure | Cause |
+|---|---|---|
+| 2 | count error 2.7e-05 periods, duty 54.23% | the reset pulses come exactly one input period apart, but frame falls 330 ps after rst rises and rises 226 ps after it, so the output path's 100 ps of rise and fall skew is 4% of the 2.35 ns frame period. The locked duty row holds at N=9 and 10 only |
+| 4 | divides by 12 | the loop from a rising-edge match through the reset pulse to the next arm takes longer than the two periods that N=4 allows, so every other match is missed (doc/notes.rst, "Divider at N=4 at the slow corners") |
+
+A run by hand of the same bench at ss_hot gives the same count of 12 at
+N=4, so N=4 fails at both slow corners. The sweep stands in
+`signoff/pending` until both corners pass.
 
 Crossings
 ---------
