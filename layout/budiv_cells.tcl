@@ -685,133 +685,138 @@ proc budiv::pin_place {net} {
 
 proc budiv::tff0 {name clk gq ck rq enb q y} {
     set n ${name}_
-    pmos ${n}mp1 ${n}x $q vdd 0.3
-    pmos ${n}mpv ${n}vg $gq vdd 5
-    pmos ${n}mp2b ${n}b $clk ${n}vg 3
-    pmos ${n}mp2a $y ${n}x ${n}b 3
-    pmos ${n}mp3a ${n}c $y ${n}vg 1.5
-    pmos ${n}mp3b $q $clk ${n}c 1.5
-    pmos ${n}mpa1 ${n}gb $rq ${n}pa 1
-    pmos ${n}mpa4 ${n}pa $enb vdd 1
-    pmos ${n}mpa2 ${n}gb $ck vdd 0.5
-    pmos ${n}mpa3 ${n}g ${n}gb vdd 0.6
-    nmos ${n}mn1a ${n}a $q vss 0.3
-    nmos ${n}mn1b ${n}x $clk ${n}a 0.3
-    nmos ${n}mnv ${n}vg $gq vss 0.5
-    nmos ${n}mn2 $y $clk vss 0.4
-    nmos ${n}mne $y $enb vss 0.15
-    nmos ${n}mn3 $q $y vss 0.8
-    nmos ${n}mna1 ${n}gb $ck ${n}g1 1
-    nmos ${n}mna2 ${n}g1 $rq vss 1
-    nmos ${n}mna4 ${n}g1 $enb vss 0.5
-    nmos ${n}mna3 ${n}g ${n}gb vss 0.3
-    nmos ${n}mnr $q ${n}g vss 0.8
+    pmos ${n}mp1 ${n}x $q vdd 0.6
+    pmos ${n}mpva ${n}vg $gq vdd 5
+    pmos ${n}mpvb ${n}vg $gq vdd 5
+    pmos ${n}mp2ba ${n}b $clk ${n}vg 3
+    pmos ${n}mp2bb ${n}b $clk ${n}vg 3
+    pmos ${n}mp2aa $y ${n}x ${n}b 3
+    pmos ${n}mp2ab $y ${n}x ${n}b 3
+    pmos ${n}mp3aa ${n}c $y ${n}vg 3
+    pmos ${n}mp3ab ${n}c $y ${n}vg 3
+    pmos ${n}mp3ba $q $clk ${n}c 3
+    pmos ${n}mp3bb $q $clk ${n}c 3
+    pmos ${n}mpa1 ${n}gb $rq ${n}pa 2
+    pmos ${n}mpa4 ${n}pa $enb vdd 2
+    pmos ${n}mpa2 ${n}gb $ck vdd 1
+    pmos ${n}mpa3 ${n}g ${n}gb vdd 1.2
+    nmos ${n}mn1a ${n}a $q vss 0.6
+    nmos ${n}mn1b ${n}x $clk ${n}a 0.6
+    nmos ${n}mnv ${n}vg $gq vss 1
+    nmos ${n}mn2 $y $clk vss 0.8
+    nmos ${n}mne $y $enb vss 0.3
+    nmos ${n}mn3 $q $y vss 1.6
+    nmos ${n}mna1 ${n}gb $ck ${n}g1 2
+    nmos ${n}mna2 ${n}g1 $rq vss 2
+    nmos ${n}mna4 ${n}g1 $enb vss 1
+    nmos ${n}mna3 ${n}g ${n}gb vss 0.6
+    nmos ${n}mnr $q ${n}g vss 1.6
     align
 }
 
 proc budiv::tffp {name ck rstb rqb o y} {
     set n ${name}_
-    pmos ${n}mp1a ${n}a $o vdd 0.3
-    pmos ${n}mp1b ${n}x $ck ${n}a 0.3
-    pmos ${n}mp2 $y $ck vdd 0.4
-    pmos ${n}mp3 $o $y vdd 2
-    pmos ${n}mpr $o $rstb vdd 0.6
-    pmos ${n}mpr2 $o $rqb vdd 0.6
-    nmos ${n}mn1 ${n}x $o vss 0.3
-    nmos ${n}mn2a $y ${n}x ${n}b 1.5
-    nmos ${n}mn2b ${n}b $ck vss 1.5
-    nmos ${n}mn3a $o $ck ${n}c 1
-    nmos ${n}mn3b ${n}c $y vss 1
+    pmos ${n}mp1a ${n}a $o vdd 0.6
+    pmos ${n}mp1b ${n}x $ck ${n}a 0.6
+    pmos ${n}mp2 $y $ck vdd 0.8
+    pmos ${n}mp3 $o $y vdd 4
+    pmos ${n}mpr $o $rstb vdd 1.2
+    pmos ${n}mpr2 $o $rqb vdd 1.2
+    nmos ${n}mn1 ${n}x $o vss 0.6
+    nmos ${n}mn2a $y ${n}x ${n}b 3
+    nmos ${n}mn2b ${n}b $ck vss 3
+    nmos ${n}mn3a $o $ck ${n}c 2
+    nmos ${n}mn3b ${n}c $y vss 2
     align
 }
 
 proc budiv::tffu {name ck rst rstb o} {
     set n ${name}_
-    pmos ${n}mp1a ${n}a $o vdd 0.3
-    pmos ${n}mp1b ${n}x $ck ${n}a 0.3
-    pmos ${n}mp2 ${n}y $ck vdd 0.4
-    pmos ${n}mp3 $o ${n}y vdd 0.8
-    pmos ${n}mpr $o $rstb vdd 0.6
-    nmos ${n}mn1 ${n}x $o vss 0.3
-    nmos ${n}mn2a ${n}y ${n}x ${n}b 1
-    nmos ${n}mn2b ${n}b $ck vss 1
-    nmos ${n}mn3a $o $ck ${n}c 0.6
-    nmos ${n}mn3b ${n}c ${n}y vss 0.6
-    nmos ${n}mnr ${n}y $rst vss 0.6
+    pmos ${n}mp1a ${n}a $o vdd 0.6
+    pmos ${n}mp1b ${n}x $ck ${n}a 0.6
+    pmos ${n}mp2 ${n}y $ck vdd 0.8
+    pmos ${n}mp3 $o ${n}y vdd 1.6
+    pmos ${n}mpr $o $rstb vdd 1.2
+    nmos ${n}mn1 ${n}x $o vss 0.6
+    nmos ${n}mn2a ${n}y ${n}x ${n}b 2
+    nmos ${n}mn2b ${n}b $ck vss 2
+    nmos ${n}mn3a $o $ck ${n}c 1.2
+    nmos ${n}mn3b ${n}c ${n}y vss 1.2
+    nmos ${n}mnr ${n}y $rst vss 1.2
     align
 }
 
 proc budiv::hff {name ck d rst rstb qb} {
     set n ${name}_
-    pmos ${n}mp1a ${n}a $d vdd 0.5
-    pmos ${n}mp1b ${n}x $ck ${n}a 0.5
-    pmos ${n}mp2 ${n}y $ck vdd 0.4
-    pmos ${n}mp3 $qb ${n}y vdd 1
-    pmos ${n}mpr $qb $rstb vdd 0.6
-    nmos ${n}mn1 ${n}x $d vss 0.3
-    nmos ${n}mn2a ${n}y ${n}x ${n}b 1
-    nmos ${n}mn2b ${n}b $ck vss 1
-    nmos ${n}mn3a $qb $ck ${n}c 0.8
-    nmos ${n}mn3b ${n}c ${n}y vss 0.8
-    nmos ${n}mnr ${n}y $rst vss 0.6
+    pmos ${n}mp1a ${n}a $d vdd 1
+    pmos ${n}mp1b ${n}x $ck ${n}a 1
+    pmos ${n}mp2 ${n}y $ck vdd 0.8
+    pmos ${n}mp3 $qb ${n}y vdd 2
+    pmos ${n}mpr $qb $rstb vdd 1.2
+    nmos ${n}mn1 ${n}x $d vss 0.6
+    nmos ${n}mn2a ${n}y ${n}x ${n}b 2
+    nmos ${n}mn2b ${n}b $ck vss 2
+    nmos ${n}mn3a $qb $ck ${n}c 1.6
+    nmos ${n}mn3b ${n}c ${n}y vss 1.6
+    nmos ${n}mnr ${n}y $rst vss 1.2
     align
 }
 
 proc budiv::xnorf {name b bb w x} {
     set n ${name}_
-    pmos ${n}mpw ${n}wb $w vdd 0.3
-    pmos ${n}mp1 $x ${n}wb $b 0.8
-    pmos ${n}mp2 $x $w $bb 0.8
-    nmos ${n}mnw ${n}wb $w vss 0.15
-    nmos ${n}mn1 $x $w $b 0.8
-    nmos ${n}mn2 $x ${n}wb $bb 0.8
+    pmos ${n}mpw ${n}wb $w vdd 0.6
+    pmos ${n}mp1 $x ${n}wb $b 1.6
+    pmos ${n}mp2 $x $w $bb 1.6
+    nmos ${n}mnw ${n}wb $w vss 0.3
+    nmos ${n}mn1 $x $w $b 1.6
+    nmos ${n}mn2 $x ${n}wb $bb 1.6
     align
 }
 
 proc budiv::dff {name ck d en qb} {
     set n ${name}_
-    pmos ${n}mp1a ${n}a $d vdd 1
-    pmos ${n}mp1b ${n}x $ck ${n}a 1
-    pmos ${n}mp2 ${n}y $ck vdd 0.5
-    pmos ${n}mp3 $qb ${n}y vdd 1
-    pmos ${n}mpr $qb $en vdd 0.5
-    nmos ${n}mn1 ${n}x $d vss 0.5
-    nmos ${n}mn2a ${n}y ${n}x ${n}b 1
-    nmos ${n}mn2b ${n}b $ck vss 1
-    nmos ${n}mn3a $qb $ck ${n}c 1
-    nmos ${n}mn3b ${n}c ${n}y vss 1
+    pmos ${n}mp1a ${n}a $d vdd 2
+    pmos ${n}mp1b ${n}x $ck ${n}a 2
+    pmos ${n}mp2 ${n}y $ck vdd 1
+    pmos ${n}mp3 $qb ${n}y vdd 2
+    pmos ${n}mpr $qb $en vdd 1
+    nmos ${n}mn1 ${n}x $d vss 1
+    nmos ${n}mn2a ${n}y ${n}x ${n}b 2
+    nmos ${n}mn2b ${n}b $ck vss 2
+    nmos ${n}mn3a $qb $ck ${n}c 2
+    nmos ${n}mn3b ${n}c ${n}y vss 2
     align
 }
 
 proc budiv::wsel {name sel selb hi lo w wb} {
     set n ${name}_
-    pmos ${n}mp1 ${n}p1 $sel vdd 1
-    pmos ${n}mp2 ${n}p1 $hi vdd 1
-    pmos ${n}mp3 $wb $selb ${n}p1 1
-    pmos ${n}mp4 $wb $lo ${n}p1 1
-    pmos ${n}mp5 $w $wb vdd 1
-    nmos ${n}mn1 $wb $sel ${n}n1 0.5
-    nmos ${n}mn2 ${n}n1 $hi vss 0.5
-    nmos ${n}mn3 $wb $selb ${n}n2 0.5
-    nmos ${n}mn4 ${n}n2 $lo vss 0.5
-    nmos ${n}mn5 $w $wb vss 0.5
+    pmos ${n}mp1 ${n}p1 $sel vdd 3
+    pmos ${n}mp2 ${n}p1 $hi vdd 3
+    pmos ${n}mp3 $wb $selb ${n}p1 3
+    pmos ${n}mp4 $wb $lo ${n}p1 3
+    pmos ${n}mp5 $w $wb vdd 4
+    nmos ${n}mn1 $wb $sel ${n}n1 2
+    nmos ${n}mn2 ${n}n1 $hi vss 2
+    nmos ${n}mn3 $wb $selb ${n}n2 2
+    nmos ${n}mn4 ${n}n2 $lo vss 2
+    nmos ${n}mn5 $w $wb vss 2
     align
 }
 
 proc budiv::xnor {name b bb w x} {
     set n ${name}_
-    pmos ${n}mpw ${n}wb $w vdd 0.3
-    pmos ${n}mp1 $x ${n}wb $b 0.4
-    pmos ${n}mp2 $x $w $bb 0.4
-    nmos ${n}mnw ${n}wb $w vss 0.15
-    nmos ${n}mn1 $x $w $b 0.4
-    nmos ${n}mn2 $x ${n}wb $bb 0.4
+    pmos ${n}mpw ${n}wb $w vdd 0.6
+    pmos ${n}mp1 $x ${n}wb $b 0.8
+    pmos ${n}mp2 $x $w $bb 0.8
+    nmos ${n}mnw ${n}wb $w vss 0.3
+    nmos ${n}mn1 $x $w $b 0.8
+    nmos ${n}mn2 $x ${n}wb $bb 0.8
     align
 }
 
 proc budiv::inv {name a y} {
     set n ${name}_
-    pmos ${n}mp $y $a vdd 0.8
-    nmos ${n}mn $y $a vss 0.4
+    pmos ${n}mp $y $a vdd 1.6
+    nmos ${n}mn $y $a vss 0.8
     align
 }
