@@ -698,19 +698,20 @@ proc budiv::tff0 {name clk gq ck rq enb q y} {
     pmos ${n}mp3bb $q $clk ${n}c 3
     pmos ${n}mpa1 ${n}gb $rq ${n}pa 2
     pmos ${n}mpa4 ${n}pa $enb vdd 2
-    pmos ${n}mpa2 ${n}gb $ck vdd 1
-    pmos ${n}mpa3 ${n}g ${n}gb vdd 1.2
+    pmos ${n}mpa2 ${n}gb $ck vdd 2
+    pmos ${n}mpa3 ${n}g ${n}gb vdd 3
     nmos ${n}mn1a ${n}a $q vss 0.6
     nmos ${n}mn1b ${n}x $clk ${n}a 0.6
     nmos ${n}mnv ${n}vg $gq vss 1
     nmos ${n}mn2 $y $clk vss 0.8
     nmos ${n}mne $y $enb vss 0.3
     nmos ${n}mn3 $q $y vss 1.6
-    nmos ${n}mna1 ${n}gb $ck ${n}g1 2
-    nmos ${n}mna2 ${n}g1 $rq vss 2
+    nmos ${n}mna1 ${n}gb $ck ${n}g1 4
+    nmos ${n}mna2 ${n}g1 $rq vss 4
     nmos ${n}mna4 ${n}g1 $enb vss 1
-    nmos ${n}mna3 ${n}g ${n}gb vss 0.6
-    nmos ${n}mnr $q ${n}g vss 1.6
+    nmos ${n}mna3 ${n}g ${n}gb vss 1.2
+    nmos ${n}mnra $q ${n}g vss 1.6
+    nmos ${n}mnrb $q ${n}g vss 1.6
     align
 }
 

@@ -121,7 +121,8 @@ align
 
 # RESET LATCH
 # Between the word select and the falling-edge arm, near the first flop that rq clears
-pmos mpl1 rq matchb vdd 4
+pmos mpl1a rq matchb vdd 4
+pmos mpl1b rq matchb vdd 4
 pmos mpl2 rq rqb vdd 4
 pmos mpl3 rqb rn vdd 1.6
 pmos mpl4 rqb rq vdd 1.6
