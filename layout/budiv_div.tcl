@@ -124,12 +124,27 @@ align
 pmos mpl1a rq matchb vdd 4
 pmos mpl1b rq matchb vdd 4
 pmos mpl2 rq rqb vdd 4
-pmos mpl3 rqb rn vdd 1.6
-pmos mpl4 rqb rq vdd 1.6
+pmos mpl3 rqb rn vdd 4
+pmos mpl4 rqb rq vdd 4
 nmos mnl1 rq matchb nl1 4
 nmos mnl2 nl1 rqb vss 4
-nmos mnl3 rqb rn nl2 1.6
-nmos mnl4 nl2 rq vss 1.6
+nmos mnl3 rqb rn nl2 3.2
+nmos mnl4 nl2 rq vss 3.2
+align
+
+# RESET DELAY
+# Beside the latch that it clears, and short of the word select that rstm clocks
+pmos mpd1 d1 rq vdd 1.6
+nmos mnd1 d1 rq vss 0.8
+pmos mpd2 d2 d1 vdd 1.2
+nmos mnd2 d2 d1 vss 0.6
+pmos mpd5 rn d2 vdd 1.6
+nmos mnd5 rn d2 vss 0.8
+align
+pmos mpm7 rstmb rq vdd 4
+nmos mnm7 rstmb rq vss 2
+pmos mpm8 rstm rstmb vdd 2.4
+nmos mnm8 rstm rstmb vss 1.2
 align
 
 # COUNTER GATE
@@ -241,20 +256,6 @@ pmos mpc2 pc1 rq vdd 3
 nmos mnc1 hcb clki nc1 3
 nmos mnc2 nc1 w0 nc2 3
 nmos mnc3 nc2 qr2 vss 3
-align
-
-# RESET DELAY
-pmos mpd1 d1 rq vdd 0.8
-nmos mnd1 d1 rq vss 0.4
-pmos mpd2 d2 d1 vdd 0.6
-nmos mnd2 d2 d1 vss 0.3
-pmos mpd5 rn d2 vdd 0.8
-nmos mnd5 rn d2 vss 0.4
-align
-pmos mpm7 rstmb rq vdd 4
-nmos mnm7 rstmb rq vss 2
-pmos mpm8 rstm rstmb vdd 2.4
-nmos mnm8 rstm rstmb vss 1.2
 align
 
 # RESET DRIVERS
