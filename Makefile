@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl layout picture lock test pytest signoff sweep crossings rules clean
+.PHONY: all ctrl layout picture lock test pytest drawn-rules signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -39,14 +39,18 @@ lock: ctrl
 	signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=12 --at band=0
 
 # TESTS
-test: pytest signoff
+test: pytest drawn-rules signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# The kit deck misses the wide-line spacing and latch-up rules, so the project's own check runs on the drawn divider.
+drawn-rules: layout
+	@$(MAKE) --no-print-directory rules GDS=build/layout/budiv_div.gds CELL=budiv_div
+
 # Both configurations run at once, so the second fills the cores that the first leaves idle near its end.
 # -O keeps each one's report together.
-signoff: ctrl
+signoff: ctrl layout
 	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff-%:

@@ -616,3 +616,87 @@ Drawn ninth divider too slow
   next step is a placement that keeps rq, rst and the delay chain short,
   with the schematic's estimates raised to what the drawing gives.
 
+
+Drawn divider counting
+  We first judged a wider drawing of the ninth divider, every device about
+  twice as wide and the reset delay cut to three inverters. It takes
+  7417 um2 and 1114 fF of wiring, passes the kit deck's DRC, ``make rules``
+  and LVS, and on its extracted netlist counts N=2, 3, 9, 10 and 63 at tt.
+  At ss_cold N=3 stalls and N=9 and 10 are 2 periods long, and at ss_hot
+  N=3, 9 and 10 miscount. Its schematic alone gave no frame edge at
+  ss_cold N=9. The bench's clock driver now drove twice the gate load,
+  with edges of 119 ps against 82 ps, and the decode reached the arming
+  latch 74 ps after the falling edge. Six faults were then met on the extracted netlist at ss_cold
+  and mended in turn.
+
+  - The first flop's freeze gq rose 110 ps after the falling edge of a
+    falling-edge match, so its reset gate released late and the next count
+    was lost. gq now has a 6 um pull-up from qlb, the arming latch's stack
+    is 3 um wide, and en's inverter is four times wider, since after enable
+    the reset had held q0 for 700 ps.
+  - The clk pin drove every clocked gate over 44 fF of wiring, with 180 ps
+    edges. It now drives one inverter, whose output clkb drives a second,
+    clki, and clki drives the clocked gates. The pin's wiring is 3 fF.
+  - After a rising-edge match the first flop's reset gate rose 47 ps
+    before the next falling edge, and q0 cleared after it. The reset gate,
+    its NMOS and the latch's pull-up are wider.
+  - After a falling-edge match the new word took 1.6 ns to reach the low
+    compare, so the rising-edge arm took a stale decode and N=9 counted 7.
+    The word select and the low word bits now sit between the low decode
+    and the reset latch, only the upper word bits stay at the left end,
+    and the word bit gates are wider.
+  - At N=3 zs, taken from the far word bits' select, rose after the high
+    phase in which it must arm. It is now taken from sel0, with the zero
+    state decodes beside the word select.
+  - The reset pulse lasted 900 ps at ss_cold, so at N=2 the latch did not
+    recover within a period. The delay chain now sits beside its latch,
+    with its inverters and the latch's feedback gate wider.
+
+  The drawing now takes 8910 um2 and 1206 fF of wiring, and passes the
+  kit deck's DRC, ``make rules`` and LVS. On its extracted netlist it
+  counts as below (divider bench, extracted layout, ``signoff sim
+  signoff/budiv_div.toml divider --samples 0``). The error is the worst
+  period's, duty the period farthest from 50%, reset the shortest pulse.
+
+  =======  ==  ==========  ========  ========  ==========
+  corner   N   error       duty (%)  reset ps  power (uW)
+  =======  ==  ==========  ========  ========  ==========
+  tt       2   -2.7e-06    52.23     453       1702
+  tt       3   -1.1e-05    53.28     456       1467
+  tt       9   -4.5e-06    51.09     446       927
+  tt       10  -5.0e-06    50.46     450       794
+  tt       63  4.5e-05     50.16     448       550
+  ss_hot   2   -2.1e-05    53.44     709       1244
+  ss_hot   3   -4.9e-05    55.63     646       1173
+  ss_hot   9   -4.5e-06    51.70     632       753
+  ss_hot   10  -5.0e-06    50.77     637       632
+  ss_hot   63  4.5e-05     50.28     631       442
+  ss_cold  2   9.2e-05     53.59     721       1248
+  ss_cold  3   7.0e-06     55.36     653       1171
+  ss_cold  9   3.8e-05     51.56     641       750
+  ss_cold  10  -5.0e-06    50.79     644       628
+  ss_cold  63  4.5e-05     50.26     638       440
+  ff_cold  2   -1.5e-07    51.38     310       2075
+  ff_cold  3   -2.3e-06    52.19     309       1810
+  ff_cold  9   -4.5e-06    50.72     301       1133
+  ff_cold  10  -5.0e-06    50.28     304       966
+  ff_cold  63  4.5e-05     50.11     302       673
+  =======  ==  ==========  ========  ========  ==========
+
+  The duty at N=9 and 10 lies within 47 to 53% at both slow corners. At
+  odd N a frame half ends on a rising-edge match and the other on a
+  falling-edge one, and duty of up to 55.6% at N=3 shows that the two
+  paths still differ in latency. The falling-edge arm sits 20 um
+  from the match gate and the rising-edge arm 5 to 14 um, with the clock
+  buffers between them.
+
+  Open points of this drawing:
+
+  - clki reaches the match gate within 7 um of its buffer but the first
+    flop 135 um away, across the low decode and the word select, so the
+    two loads are not equal.
+  - The divider takes 927 uW at N=9 at tt, against 200 uW on the
+    schematic with its estimates and the plan's 250 uW.
+  - The macro's benches other than the divider bench, the divider's
+    maximum and the duty over mismatch samples have not yet been run on
+    the extracted netlist.
