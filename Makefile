@@ -35,8 +35,8 @@ picture: build/layout/budiv_div.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/budiv_div_layout.png
 
 # MAIN JOB
-lock: ctrl
-	signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=12 --at band=0
+lock: ctrl layout
+	signoff sim signoff/budiv.toml lock --corner tt --samples 0 --at ratio=12 --at band=0
 
 # TESTS
 test: pytest drawn-rules signoff
@@ -59,7 +59,7 @@ signoff-%:
 # RATIO SWEEP
 SWEEP_CORNERS ?= tt ss_cold
 
-sweep: ctrl
+sweep: ctrl layout
 	@status=0; for corner in $(SWEEP_CORNERS); do scripts/ratio_sweep.sh $$corner || status=1; done; exit $$status
 
 # CROSSINGS

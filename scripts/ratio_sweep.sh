@@ -18,7 +18,7 @@ mkdir -p "$logs"
 # RUNS
 # two at a time, each in its own output folder
 run() {
-    timeout 1800 signoff sim signoff/budiv.toml divider -j 1 --corner "$corner" --schematic --samples 0 \
+    timeout 1800 signoff sim signoff/budiv.toml divider -j 1 --corner "$corner" --samples 0 \
         --out "build/signoff/sweep_${corner}_$1" --at "ratio=$1" > "$logs/ratio_$1.log" 2>&1
 }
 running=0
