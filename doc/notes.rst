@@ -698,5 +698,9 @@ Drawn divider counting
   - The divider takes 927 uW at N=9 at tt, against 200 uW on the
     schematic with its estimates and the plan's 250 uW.
   - The macro's benches other than the divider bench, the divider's
-    maximum and the duty over mismatch samples have not yet been run on
-    the extracted netlist.
+    maximum and the ratio sweep have not yet been run on the extracted
+    netlist.
+
+  Over 20 mismatch samples at ss_hot N=9 the extracted divider's duty lies
+  between 51.54 and 51.85% (divider bench, extracted layout,
+  ``signoff sim signoff/budiv.toml divider --corner ss_hot --at ratio=9``).
