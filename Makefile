@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl layout picture lock test pytest signoff sweep crossings rules clean
+.PHONY: all ctrl layout picture lock test pytest drawn-rules signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -35,18 +35,22 @@ picture: build/layout/budiv_div.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/budiv_div_layout.png
 
 # MAIN JOB
-lock: ctrl
-	signoff sim signoff/budiv.toml lock --corner tt --schematic --samples 0 --at ratio=12 --at band=0
+lock: ctrl layout
+	signoff sim signoff/budiv.toml lock --corner tt --samples 0 --at ratio=12 --at band=0
 
 # TESTS
-test: pytest signoff
+test: pytest drawn-rules signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# The kit deck misses the wide-line spacing and latch-up rules, so the project's own check runs on the drawn divider.
+drawn-rules: layout
+	@$(MAKE) --no-print-directory rules GDS=build/layout/budiv_div.gds CELL=budiv_div
+
 # Both configurations run at once, so the second fills the cores that the first leaves idle near its end.
 # -O keeps each one's report together.
-signoff: ctrl
+signoff: ctrl layout
 	@$(MAKE) --no-print-directory -O -j $(words $(CONFIGS)) $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff-%:
@@ -55,7 +59,7 @@ signoff-%:
 # RATIO SWEEP
 SWEEP_CORNERS ?= tt ss_cold
 
-sweep: ctrl
+sweep: ctrl layout
 	@status=0; for corner in $(SWEEP_CORNERS); do scripts/ratio_sweep.sh $$corner || status=1; done; exit $$status
 
 # CROSSINGS
