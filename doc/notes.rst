@@ -683,7 +683,6 @@ Drawn ninth divider too slow
   next step is a placement that keeps rq, rst and the delay chain short,
   with the schematic's estimates raised to what the drawing gives.
 
-
 Drawn divider counting
   We first judged a wider drawing of the ninth divider, every device about
   twice as wide and the reset delay cut to three inverters. It takes
@@ -693,8 +692,8 @@ Drawn divider counting
   N=3, 9 and 10 miscount. Its schematic alone gave no frame edge at
   ss_cold N=9. The bench's clock driver now drove twice the gate load,
   with edges of 119 ps against 82 ps, and the decode reached the arming
-  latch 74 ps after the falling edge. Six faults were then met on the extracted netlist at ss_cold
-  and mended in turn.
+  latch 74 ps after the falling edge. Six faults were then met on the
+  extracted netlist at ss_cold and mended in turn.
 
   - The first flop's freeze gq rose 110 ps after the falling edge of a
     falling-edge match, so its reset gate released late and the next count
@@ -764,9 +763,9 @@ Drawn divider counting
     two loads are not equal.
   - The divider takes 927 uW at N=9 at tt, against 200 uW on the
     schematic with its estimates and the plan's 250 uW.
-  - The macro's benches other than the divider bench, the divider's
-    maximum and the ratio sweep have not yet been run on the extracted
-    netlist.
+  - The ratio sweep has not been run on the extracted netlist. A run by
+    hand of the divider bench on it at ss_cold, N=4, divides by 12, as the
+    schematic before it did (see "Divider at N=4 at the slow corners").
 
   Over 20 mismatch samples at ss_hot N=9 the extracted divider's duty lies
   between 51.54 and 51.85% (divider bench, extracted layout,

@@ -95,13 +95,25 @@ the test that covers each, are in `doc/design_review.rst`.
 Layout
 ------
 
-`make layout` draws the divider with Magic from `layout/budiv_div.tcl` into
-`build/layout/budiv_div.gds`, and `make picture` writes the picture below
-from it. The drawing has no DRC error in the kit's deck, passes `make rules`
-and matches the schematic in LVS once the schematic's wire loads are left
-out. It takes 6422 um2 (320.3 by 20.1 um). Its wiring is 989 fF against
-the schematic's 138.5 fF of estimates, and on its extracted netlist the
-divider still miscounts, so neither configuration uses the drawing yet.
+`make layout` draws the divider with Magic from `layout/budiv_div.tcl` and
+`layout/budiv_cells.tcl` into `build/layout/budiv_div.gds`, and `make
+picture` writes the picture below from it. The drawing places the kit's
+sg13_lv devices, PMOS in one row and NMOS in another around a Metal3
+channel, with the counter flops in count order. It takes 8910 um2 (335.6
+by 26.55 um) and 1206 fF of wiring. It has no DRC error in the kit's deck,
+passes `make rules` and matches the schematic in LVS, and both
+configurations simulate the divider from its extracted netlist wherever a
+bench uses it. The schematic carries no estimated wire loads for the
+divider any more.
+
+On the extracted netlist the divider counts N=2, 3, 9, 10 and 63 at
+850 MHz within 9.2e-05 periods at tt, ss_hot, ss_cold and ff_cold, with
+duty 50.46 to 51.70% at N=9 and 10 (divider bench, extracted layout,
+`signoff sim signoff/budiv_div.toml divider --samples 0`, run before the
+drawing was committed). The clock does not yet load the first flop and the
+match gate equally, the two match paths are not drawn alike, and the
+divider draws 927 uW at N=9 at tt against the plan's 250 uW. These stand
+in `signoff/pending` under drawn_divider.
 
 ![Divider layout](doc/budiv_div_layout.png)
 
@@ -114,6 +126,9 @@ ratio whose count is off by more than 0.01 periods, whose duty leaves 47 to
 53%, or which prints no figure. The runs of this landing's divider (schematic,
 `build/sweep/tt` and `build/sweep/ss_cold`, with ratios 26 to 63 at tt
 rerun in a second pass after the first was stopped) give the table below.
+These runs were made on the divider's schematic with its estimated wire
+loads, before the drawn divider went in, and have not been repeated on
+its extracted netlist.
 
 | Corner | Passed | Worst count error | Duty |
 |---|---|---|---|
@@ -140,8 +155,8 @@ cross: ff_lowv_hot (ff, 1.08 V, 125 C), ss_bcs (ss, 1.08 V, -40 C, res and
 cap at bcs) and ff_wcs (ff, 1.32 V, 125 C, res and cap at wcs). The slow,
 1.08 V, -40 C crossing is the locked ss_cold corner and runs in CI. Every
 figure is from the schematic, in the runs `build/signoff/crossings` (cp,
-loops, divider, startup) and `build/signoff/crossings_vco` (vco) of this
-landing's blocks.
+loops, divider, startup) and `build/signoff/crossings_vco` (vco), on the
+divider's schematic before it was drawn.
 
 | Bench, figure | ff_lowv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|
@@ -208,7 +223,7 @@ Blocks
 | budiv_lf | spice/budiv_lf.spice | 20 kOhm rppd, 18 pF in three cap_cmim plates, about 0.2 pF in total on vctrl |
 | budiv_vco | spice/budiv_vco.spice | threshold-referenced full-scale current, two rppd-degenerated pairs and a high-band step pair, five starved inverters, floor current, level restorer |
 | budiv_clkbuf | spice/budiv_clkbuf.spice | clk pin driver |
-| budiv_div | spice/budiv_div.spice | the 50%-duty divider |
+| budiv_div | spice/budiv_div.spice, layout/budiv_div.tcl | the 50%-duty divider, drawn |
 | budiv_ctrl | rtl/budiv_ctrl.sv | the divider's match words match_hi (from N + 1) and match_lo (from N), synthesised to the kit's standard cells |
 | budiv_pll | spice/budiv_pll.spice | the top level, which only connects the blocks |
 
@@ -219,19 +234,21 @@ The project needs `signoff`, the sign-off command installed on the build
 machine, which judges every figure against the locked limits in
 `signoff/budiv.limits.toml`. Only its last line SIGNOFF PASS means signed
 off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`. It also needs ngspice, Yosys, GNU make and patch, and
+`signoff/pending`. It also needs ngspice, Yosys, Magic, GNU make and patch, KLayout's Python
+module in `$PYTHON_EXE` for `make rules`, and
 Python 3 with the packages of `requirements.txt`. The kit is found under
 PDK_ROOT (default `/opt/pdk`).
 
 | Command | What it does |
 |---|---|
-| `make lock` | builds the control logic and runs the closed loop at typical, N=12, low band, printing settle_cycles, power_mw, ripple_mv, kvco_ghz_v and the pump currents |
-| `make test` | pytest of the measurement code, then `signoff run` on each configuration in `signoff/` |
+| `make lock` | builds the control logic and the divider's layout and runs the closed loop at typical, N=12, low band, printing settle_cycles, power_mw, ripple_mv, kvco_ghz_v and the pump currents |
+| `make layout` | draws the divider into `build/layout/budiv_div.gds`, which both configurations extract |
+| `make test` | pytest of the measurement code, `make rules` on the drawn divider, then `signoff run` on each configuration in `signoff/` |
 | `make sweep` | the divider bench at every ratio from 2 to 63 at tt and at ss_cold (`SWEEP_CORNERS` for others) |
 | `make crossings` | each block's shortest bench (vco, cp, loops, divider, startup) at the corners where the specification's ranges cross, from `signoff/crossings.toml`, outside CI |
 | `make rules GDS=path CELL=name` | the project's own check of LU.b and the wide-line spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR on the flattened cell, which the kit's deck run by signoff does not hold. It prints a line per rule with each violation's place in um, and fails on any violation or on a layout it cannot read |
 
-`.ci/run` installs what it uses, builds the control logic, runs `make test`
+`.ci/run` installs what it uses, checks that Magic is there, builds the control logic, runs `make test`
 and prints `signoff/pending`.
 
 `make lock` ends in make's "Error 1" after printing a locked loop's figures,
