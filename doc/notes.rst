@@ -770,3 +770,13 @@ Drawn divider counting
   Over 20 mismatch samples at ss_hot N=9 the extracted divider's duty lies
   between 51.54 and 51.85% (divider bench, extracted layout,
   ``signoff sim signoff/budiv.toml divider --corner ss_hot --at ratio=9``).
+
+Drawn row beside undrawn bench cells
+  With the layout key in ``signoff/budiv_div.toml`` the divider bench ran
+  the extracted divider, but signoff judged divider_count_drawn on the
+  schematic all the same, because the bench also simulates budiv_ctrl for
+  the words, budiv_pfd as the frame load and budiv_clkbuf on the clock,
+  and none of them is drawn. The row's figure was 1.41e-04 periods at
+  worst (ss_cold, N=2) in a CI run on a clean clone. The row stays pending
+  until those cells are drawn, or the bench drives the divider alone with
+  the same loads.
