@@ -632,6 +632,19 @@ Closed loop length
   56 cycles. A window that strays
   after 56 cycles would not be seen, as with any run length.
 
+CI time (open)
+  The CI run on a clean clone of this landing took 56.1 minutes, and the
+  lock bench's N=32 run at tt 38 minutes of it, against the plan's 40 and
+  25. Alone that run takes 34.7 minutes on the extracted divider (30.6 on
+  the schematic), so no packing of the runs can bring the whole run under
+  40 minutes while the bench simulates the whole macro for 56 reference
+  cycles at 800 MHz. The three measures tried on the lock bench were a
+  shorter closed loop (kept), control words tied to the rails (rejected)
+  and, before them, a looser tolerance on KLU (kept, see "Simulator
+  options of the closed loop"). A loop run from the loop model's state, or
+  a closed loop on a behavioural divider, would be the next step, and the
+  second is not allowed between the macro's blocks.
+
 Layout
 ------
 

@@ -38,56 +38,58 @@ per-period path.
 Results
 -------
 
-Every figure below is from the schematic, with junction areas and estimated
-wire loads, from `signoff sim` runs of each bench on the blocks as committed
-(the integration runs before the last CI run), unless the row names another
-run. The CI run on a clean clone (`.ci/run`, which runs `signoff run` on
-each configuration) judges every row again. Rows not met stand in
-`signoff/pending` with their best figures.
+Every figure below is from the CI run on a clean clone of this landing
+(`.ci/run`, which runs `signoff run` on each configuration), unless the row
+names another run. The divider is simulated from its extracted layout in
+every bench that uses it. The other blocks are schematics, with junction
+areas and estimated wire loads. Rows not met stand in `signoff/pending`
+with their best figures.
 
 | Row | Limit | Figure |
 |---|---|---|
-| lock_low_band, N=12 | at most 40 cycles | 30 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot), the same in the CI run of this landing |
-| lock_high_band, N=32, tt | at most 40 cycles | 31 |
-| power at 800 MHz, tt | at most 1.6 mW | 0.650 mW |
-| power at 300 MHz, tt | none | 0.348 mW |
+| lock_low_band, N=12 | at most 40 cycles | 31 (tt), 39 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
+| lock_high_band, N=32, tt | at most 40 cycles | 32 |
+| power at 800 MHz, tt | at most 1.6 mW | 1.078 mW, against 0.650 mW with the divider's schematic before it was drawn |
+| power at 300 MHz, tt | none | 0.549 mW |
 | vco_low_band_bottom | at most 250 MHz | 150.7 (ss_cold) to 237.0 MHz (ff_cold) |
 | vco_low_band_top | at least 400 MHz | 442.0 (ss_cold) to 629.3 MHz (ff_cold) |
 | vco_high_band_bottom | at most 400 MHz | 155.7 (ss_cold) to 309.9 MHz (ff_hot) |
 | vco_high_band_top | at least 800 MHz | 846.1 (ss_cold) to 1395.4 MHz (ff_cold) |
 | cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
-| cp_mismatch_samples, tt | at most 5% | at most 3.50% (band 0) and 2.56% (band 1) over 20 samples |
+| cp_mismatch_samples, tt | at most 5% | at most 1.78% over 20 samples in each band |
 | amplifier_stability | at least 45 deg | 92.6 deg (ff_hot) |
-| startup | at most 200 ns | 54.5 (ff_cold) to 80.7 ns (ss_cold, band 1), CI run of this landing |
-| divider_count at 850 MHz, ss_hot and ss_cold | within 0.01 | at most 1.2e-4 periods at N=2, 3, 9, 10 and 63 |
-| divider_duty at 850 MHz | 47 to 53% | 50.40 to 50.87% at N=9 and 10 |
-| divider_duty_samples, ss_hot | 47 to 53% | 50.42 to 50.69% at N=9 and 50.81 to 50.92% at N=10 over 20 samples (CI run) |
-| divider_count_drawn | within 0.01 | not met: the drawn divider miscounts on its extracted netlist |
-| ripple_low_band, tt (stretch) | at most 3 mV | 58.2 mV, not met |
-| ripple_high_band, tt (stretch) | at most 3 mV | 40.3 mV, not met |
+| startup | at most 200 ns | 54.5 to 79.7 ns (ss_cold, band 1) |
+| divider_count at 850 MHz, ss_hot and ss_cold, extracted | within 0.01 | at most 1.41e-4 periods at N=2, 3, 9, 10 and 63 |
+| divider_duty at 850 MHz, extracted | 47 to 53% | 50.78 to 51.70% at N=9 and 10 |
+| divider_duty_samples, ss_hot, extracted | 47 to 53% | 50.69 to 51.85% at N=9 and 10 over 20 samples |
+| divider_count_drawn | within 0.01 | 1.41e-4 periods at worst on the extracted divider, but judged on the schematic because the bench's detector, clock buffer and control logic are not drawn, so pending |
+| ripple_low_band, tt (stretch) | at most 3 mV | 58.8 mV, not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 41.8 mV, not met |
 
 Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
-plan sets and the specification does not name.
+plan sets and the specification does not name. They come from the same CI
+run.
 
 | Row | Window | Figure |
 |---|---|---|
 | kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.62 (ff_hot) to 0.78 (ss_cold) |
 | kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.61 to 0.80 |
-| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.77 and 0.78 at the slow corners; 2.24 at tt and 2.57 to 3.14 at the fast corners, not met |
+| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.77 at the slow corners; up to 3.14 at tt and the fast corners, not met |
 | VCO band margins | 238, 420, 380, 840 MHz | met at every corner (237.0 MHz at ff_cold, 846.1 MHz at ss_cold) |
-| vco_duty at the clk pin | 45 to 55% | 50.8 to 54.3%; 55.5 and 56.2% at ff_hot, not met |
-| idle_current on vctrl, every corner | within 20 nA | -6.6 nA (ff_hot) to 0.13 nA |
+| vco_duty at the clk pin | 45 to 55% | 50.8 to 56.2%; two runs at ff_hot above 55%, not met |
+| idle_current on vctrl, every corner | within 20 nA | -6.57 nA (ff_hot) to 0.13 nA |
 | idle_current_samples, tt | within 20 nA | -0.03 to 0.06 nA over 20 samples in each band |
 | balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
 | pump_start, cpstart bench | at most 200 ns | 0.2 to 35.4 ns |
-| divider_maximum, divmax bench | at least 1000 MHz | 1200 MHz at tt and ff_cold; N=3 and 13 miscount at 1000 MHz at ss_cold and ss_hot, not met, where N=2 holds to 1100 MHz (CI run) |
+| divider_maximum, divmax bench, extracted | at least 1000 MHz | 1200 MHz at tt and the fast corners; at ss_cold and ss_hot N=2, 3 and 13 miscount at 1000 MHz, not met |
 
 The lock bench also prints the pump current and Kvco at its lock point. Its
 pump run gives 12.03 and 12.01 uA up and down at tt, 24.21 and 24.16 uA at
 N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased while en is low. N=32 in the
 high band from enable with vctrl at its preset settles in 2.02 us at
 ss_hot, but not within 90 reference cycles at ss_cold, where the VCO starts
-above the divider's maximum (enable bench). Why the high band's Kvco, the
+above the divider's maximum (enable bench, with the divider's schematic
+before it was drawn). Why the high band's Kvco, the
 VCO's duty and the divider maximum are still open, and what was tried, is
 in `doc/notes.rst`. The faults found in the plan and in the landings, and
 the test that covers each, are in `doc/design_review.rst`.
@@ -107,10 +109,9 @@ bench uses it. The schematic carries no estimated wire loads for the
 divider any more.
 
 On the extracted netlist the divider counts N=2, 3, 9, 10 and 63 at
-850 MHz within 9.2e-05 periods at tt, ss_hot, ss_cold and ff_cold, with
-duty 50.46 to 51.70% at N=9 and 10 (divider bench, extracted layout,
-`signoff sim signoff/budiv_div.toml divider --samples 0`, run before the
-drawing was committed). The clock does not yet load the first flop and the
+850 MHz within 1.41e-04 periods at tt, ss_hot, ss_cold and ff_cold, with
+duty 50.78 to 51.70% at N=9 and 10 at the slow corners (divider bench,
+extracted layout, CI run of this landing). The clock does not yet load the first flop and the
 match gate equally, the two match paths are not drawn alike, and the
 divider draws 927 uW at N=9 at tt against the plan's 250 uW. These stand
 in `signoff/pending` under drawn_divider.
@@ -181,22 +182,22 @@ fast corners. These misses stand in `signoff/pending` under crossings.
 Run times
 ---------
 
-The CI run on a clean clone of the previous landing took 60.1 minutes and
-ended SIGNOFF OPEN on both configurations, with exit 0, against the plan's
-40 minutes. Since then the startup bench runs 260 ns on KLU (148 s against
-about 330 s a run), the cp bench waits 270 ns before its aligned pulse
-instead of 1 us (120 s against 235 s a run), the divider bench runs on KLU
-(129 s against 146 s), each checked against a tight run of the same bench
-(design notes), and `make test` runs both configurations at once. The
-ninth divider, the cpstart bench and the divmax bench add runs.
-
 The CI run on a clean clone of this landing (`.ci/run` with an empty HOME)
-had not finished when these notes were written. `signoff/budiv_div.toml`
-ended SIGNOFF OPEN after 1472 s, run beside `signoff/budiv.toml`, and after
-43 minutes `signoff/budiv.toml` had finished its lock, loops, startup and
-vco benches with the cp, cpstart, divider and divmax benches still to run,
-so the whole run takes well over 40 minutes. Alone at tt the N=12 lock
-bench takes 13.4 minutes and the N=32 one 17.3 minutes.
+took 3366 s, 56.1 minutes, and ended SIGNOFF OPEN on both configurations
+with exit 0. `signoff/budiv_div.toml` took about 10 minutes beside the
+other. The plan asks for 40 minutes, and for 25 minutes for the longest
+bench, and neither is met. The longest bench is the lock bench, whose six
+runs all start at once and took 28 to 38 minutes each, the longest the
+N=32 run at tt. Alone at tt that run takes 34.7 minutes on the extracted
+divider and 30.6 minutes on the divider's schematic (`signoff sim ... lock`).
+
+Since the previous landing's 75-minute CI run the lock bench's closed loop
+runs 56 reference cycles instead of 64, checked on cut runs, and the
+divider bench takes a 20 ps step instead of 5 ps.
+Tying the control words to the rails, a 20 ps step on the vco bench and a
+250 ps step on the cp bench were tried and rejected. Each trial and its
+check is in `doc/notes.rst` under "Run time". The time stands in
+`signoff/pending` under ci_time.
 
 Pins
 ----
