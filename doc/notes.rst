@@ -790,6 +790,16 @@ Drawn row beside undrawn bench cells
   schematic all the same, because the bench also simulates budiv_ctrl for
   the words, budiv_pfd as the frame load and budiv_clkbuf on the clock,
   and none of them is drawn. The row's figure was 1.41e-04 periods at
-  worst (ss_cold, N=2) in a CI run on a clean clone. The row stays pending
-  until those cells are drawn, or the bench drives the divider alone with
-  the same loads.
+  worst (ss_cold, N=2) in a CI run on a clean clone.
+
+  The drawn configuration now has a bench of the divider alone,
+  ``benches/divider_alone.sp``. It drives the match words from sources
+  formed as the control logic forms them, and a test compares them with
+  the logic's RTL in Icarus at all 64 ratio settings. clk and frame carry
+  the input capacitance of the clock pin buffer (6.2 fF) and of the
+  detector's fb input (2.8 fF), each from the charge over a full swing at
+  tt on the schematic, with the wire and pin loads of the divider bench.
+  At tt, N=9 it gives ratio_error -4.5e-06, duty 51.117% against 51.119%,
+  reset 448.8 ps against 449.0 ps and 928.9 uW against 928.8 uW from the
+  divider bench with the blocks beside it (both on the extracted
+  divider, ``signoff sim`` of each configuration at tt, N=9).
