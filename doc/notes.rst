@@ -199,6 +199,18 @@ Divider maximum at N=13
   decode gate and inverter 224 ps), so the arming latch misses a 1000 ps
   period. The low pair's decode is the next path to speed up.
 
+Divider below the VCO's ceiling at the slow corners
+  The ceiling bench runs the VCO in the high band with vctrl at vdd and
+  its real loads, then clocks the divider bench at 1.05 times that
+  frequency at N=2, 3 and 13. At ss_cold the VCO reaches 881.5 MHz and
+  the divider gives too few frame edges at 925.6 MHz at all three ratios,
+  and at ss_hot 900.0 MHz and 945.0 MHz. At tt (1265.9 and 1329.2 MHz) and
+  ff_cold (1678.1 and 1762.0 MHz) it counts within 1.44e-04 periods
+  (ceiling bench, extracted divider, ``signoff sim signoff/budiv.toml
+  ceiling --corner C``). The VCO needs at least 840 MHz at 0.75 V at the
+  slow corners, so its ceiling cannot come down far, and the divider's
+  slow-corner maximum is what has to rise.
+
 Divider maximum bench
   A bench that bisects the input frequency from 500 to 1500 MHz over five
   dividers at N=2, 3, 32, 33 and 63 in one deck took about 10 minutes for
@@ -632,16 +644,27 @@ Closed loop length
   56 cycles. A window that strays
   after 56 cycles would not be seen, as with any run length.
 
+Trapezoidal integration in the lock bench
+  With method=trap beside reltol=1e-3 on KLU the lock bench at N=32 at tt
+  ran its searches in 1.5 and 1.6 minutes against 2.1 and 2.2, and its
+  closed loop in 21 minutes against 29.5, both runs alone on the
+  extracted divider. But the coarse staircase read up to 0.5% higher
+  (859.8 against 855.2 MHz at 0.55 V), vlock_v moved from 0.52281 to
+  0.52123 V, settle_cycles from 32 to 31 and power_mw from 1.0775 to
+  1.0798 (lock bench, extracted divider, ``signoff sim signoff/budiv.toml
+  lock --corner tt --at ratio=32 --at band=1`` on a scratch copy). The
+  figures are not unchanged, so the bench keeps Gear integration.
+
 CI time (open)
   The CI run on a clean clone of this landing took 56.1 minutes, and the
   lock bench's N=32 run at tt 38 minutes of it, against the plan's 40 and
   25. Alone that run takes 34.7 minutes on the extracted divider (30.6 on
   the schematic), so no packing of the runs can bring the whole run under
   40 minutes while the bench simulates the whole macro for 56 reference
-  cycles at 800 MHz. The three measures tried on the lock bench were a
-  shorter closed loop (kept), control words tied to the rails (rejected)
-  and, before them, a looser tolerance on KLU (kept, see "Simulator
-  options of the closed loop"). A loop run from the loop model's state, or
+  cycles at 800 MHz. The four measures tried on the lock bench were a
+  shorter closed loop (kept), control words tied to the rails (rejected),
+  trapezoidal integration (rejected) and, before them, a looser tolerance
+  on KLU (kept, see "Simulator options of the closed loop"). A loop run from the loop model's state, or
   a closed loop on a behavioural divider, would be the next step, and the
   second is not allowed between the macro's blocks.
 
