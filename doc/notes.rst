@@ -204,10 +204,9 @@ Divider below the VCO's ceiling at the slow corners
   its real loads, then clocks the divider bench at 1.05 times that
   frequency at N=2, 3 and 13. At ss_cold the VCO reaches 881.5 MHz and
   the divider gives too few frame edges at 925.6 MHz at all three ratios,
-  and at ss_hot 900.0 MHz and 945.0 MHz. At tt (1265.9 and 1329.2 MHz) and
+  and at ss_hot 900.0 MHz and 945.0 MHz. At tt (1265.9 and 1329.2 MHz),
   ff_cold (1678.1 and 1762.0 MHz) and ff_hot (1534.2 and 1610.9 MHz) it
-  counts within 1.44e-04 periods
-  (ceiling bench, extracted divider, ``signoff sim signoff/budiv.toml
+  counts within 1.44e-04 periods (ceiling bench, extracted divider, ``signoff sim signoff/budiv.toml
   ceiling --corner C``). The VCO needs at least 840 MHz at 0.75 V at the
   slow corners, so its ceiling cannot come down far, and the divider's
   slow-corner maximum is what has to rise.
