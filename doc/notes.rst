@@ -517,6 +517,14 @@ Lock from enable at the slow corners
   bench, schematic). N=32 at the VCO's ceiling at ss_cold is beyond the
   divider's maximum there, which the divmax bench also finds at N=13.
 
+  On the drawn divider's extracted netlist the same run settles at both
+  slow corners, in 1.74 us at ss_cold (preset 0.434 V, peak 886.3 MHz) and
+  1.66 us at ss_hot (preset 0.432 V, peak 900.0 MHz) (enable bench,
+  extracted divider, ``signoff sim signoff/budiv.toml enable --corner C
+  --at ratio=32 --at band=1``). The VCO's start near its ceiling no
+  longer stalls the count, though the ceiling bench still finds the
+  divider short of 1.05 times that ceiling at both corners.
+
 Lock bench
 ----------
 
