@@ -16,8 +16,8 @@ XMNBOFF ib_vco enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 * The taps follow vdd, so the pair centres drop with the supply as the ring slows
 XRT vdd vrb vss rppd w=0.5u l=360u b=0
 XRM vrb vra vss rppd w=0.5u l=88u b=0
-XRC vra vrc vss rppd w=0.5u l=96u b=0
-XRB vrc nr vss rppd w=0.5u l=256u b=0
+XRC vra vrc vss rppd w=0.5u l=56u b=0
+XRB vrc nr vss rppd w=0.5u l=296u b=0
 * no divider current while en is low
 XMNR nr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -54,8 +54,9 @@ XMTB1 sb1 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3
 XMTB2 sb2 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3.36u
 
 * HIGH-BAND STEP
-* A steep pair at 0.32 vdd adds a fixed current in band 1 from about 0.45 V,
-* so the high band's bottom stays near the low band's while its top doubles
+* A steep pair at 0.37 vdd adds a fixed current in band 1 above the bottom of the range,
+* so the high band's bottom stays near the low band's while its top doubles.
+* At 0.32 vdd it was already half on at 0.3 V at ff and 1.08 V
 XMC1 nc vctrl sc1 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 vdd vrc sc2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRDC sc1 sc2 vss rppd w=0.5u l=10u b=0
@@ -82,8 +83,10 @@ XMPPOFF pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * FLOOR
 * keeps the ring running at any control voltage. It follows the threshold-referenced current,
-* which falls at the fast and hot corners, where the ring runs quickest on the same current
-XMPF vbn pv vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
+* which falls at the fast and hot corners, where the ring runs quickest on the same current.
+* Fingers of 1.7 um against pv's 2 um trim it to 0.425 of that current, so the low band's
+* bottom holds at ff and 1.08 V
+XMPF vbn pv vdd vdd sg13_lv_pmos w=6.8u l=1u ng=4 as=1.734p ad=1.156p ps=7.14u pd=4.76u
 
 * STARVING BIAS
 * diodes carry a quarter of the starving current, to save power
@@ -123,10 +126,32 @@ XMPH3 r3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMNH4 r4 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPH5 r5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* OUTPUT COMPARATOR
+* Compares the last stage's input with its output, so the clock edges fall where r4 and r5 cross.
+* Those crossings split the period evenly whatever the ring's rise and fall, which a gate's threshold
+* on the slow ring edges does not. The pairs are complementary because one crossing sits near
+* the NMOS pair's threshold and the other near the PMOS pair's
+XMD1 da r4 st vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMD2 db r5 st vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMDL1 da da vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDL2 db da vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ1 qa r4 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMQ2 db r5 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMQL1 qa qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQL2 db qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tails at half a stage's starving current, so the comparator's delay scales with the period
+XMDT st vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
+XMQT sq vbp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=7.36u pd=3.68u
+* holds db low while both tails are off
+XMNDOFF db enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * OUTPUT BUFFER
-XMPO1 ob r5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a low threshold on db offsets the pin buffer, which lengthens the high phase by about a point
+XMPI oi db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI oi db vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMPO1 ob oi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPO2 ob en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNO1 ob r5 no vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNO1 ob oi no vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNO2 no en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPO3 clk_vco ob vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNO3 clk_vco ob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -175,4 +200,10 @@ XCW40 sn5 vss cparasitic c=0.5f
 XCW41 ob vss cparasitic c=1f
 XCW42 no vss cparasitic c=0.5f
 XCW43 clk_vco vss cparasitic c=5f
+XCW44 da vss cparasitic c=1f
+XCW45 db vss cparasitic c=1f
+XCW46 st vss cparasitic c=1f
+XCW47 qa vss cparasitic c=1f
+XCW48 sq vss cparasitic c=1f
+XCW49 oi vss cparasitic c=1f
 .ends budiv_vco
