@@ -16,8 +16,8 @@ XMNBOFF ib_vco enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 * The taps follow vdd, so the pair centres drop with the supply as the ring slows
 XRT vdd vrb vss rppd w=0.5u l=360u b=0
 XRM vrb vra vss rppd w=0.5u l=88u b=0
-XRC vra vrc vss rppd w=0.5u l=56u b=0
-XRB vrc nr vss rppd w=0.5u l=296u b=0
+XRC vra vrc vss rppd w=0.5u l=96u b=0
+XRB vrc nr vss rppd w=0.5u l=256u b=0
 * no divider current while en is low
 XMNR nr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -54,9 +54,8 @@ XMTB1 sb1 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3
 XMTB2 sb2 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3.36u
 
 * HIGH-BAND STEP
-* A steep pair at 0.37 vdd adds a fixed current in band 1 above the bottom of the range,
-* so the high band's bottom stays near the low band's while its top doubles.
-* At 0.32 vdd it was already half on at 0.3 V at ff and 1.08 V
+* A steep pair at 0.32 vdd adds a fixed current in band 1 from about 0.45 V,
+* so the high band's bottom stays near the low band's while its top doubles
 XMC1 nc vctrl sc1 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC2 vdd vrc sc2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRDC sc1 sc2 vss rppd w=0.5u l=10u b=0
@@ -84,9 +83,9 @@ XMPPOFF pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 * FLOOR
 * keeps the ring running at any control voltage. It follows the threshold-referenced current,
 * which falls at the fast and hot corners, where the ring runs quickest on the same current.
-* Fingers of 1.7 um against pv's 2 um trim it to 0.425 of that current, so the low band's
-* bottom holds at ff and 1.08 V
-XMPF vbn pv vdd vdd sg13_lv_pmos w=6.8u l=1u ng=4 as=1.734p ad=1.156p ps=7.14u pd=4.76u
+* Fingers of 1.85 um against pv's 2 um trim it to 0.46 of that current, for the low band's
+* bottom at ff_cold. Less raises Kvco at 300 MHz at tt past 0.85 GHz/V
+XMPF vbn pv vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4 as=1.887p ad=1.258p ps=7.74u pd=5.16u
 
 * STARVING BIAS
 * diodes carry a quarter of the starving current, to save power
