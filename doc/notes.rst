@@ -463,6 +463,108 @@ Low band's bottom at ff_hot (fifth attempt)
   locked vco row now holds at every corner. The high band's 840 MHz margin
   is still missed at the slow corners.
 
+Duty at the clk pin (sixth attempt)
+  The clk pin's duty at 0.75 V was 50.8 to 56.3% over the locked corners
+  and the crossings, above 55% at ff_hot, ff_lowv_hot and ff_wcs (vco
+  bench, schematic). Two errors add up at the fast corners. The ring's
+  nodes stay high longer than low, because the starving PMOS pulls up
+  faster than the starving NMOS pulls down (r5 rises in 156 ps and falls
+  in 253 ps at ff_hot, against 239 and 269 ps at ss_cold). The buffer's
+  first gate then switches below the middle of r5's slow edges, which adds
+  1.6 points at ff_hot and takes 0.4 off at ss_cold (characterisation
+  decks with the bench's loads, kept outside the project).
+
+  - Resizing that gate only moved the spread between corners. Its error is
+    a fixed time, which weighs twice as much in the high band, so a 1.3 um
+    by 0.7 um gate gave 44.7 to 52.1% and an extra inversion 44.3 to
+    50.3%.
+  - A weaker PMOS starving mirror or wider NMOS switches cost the high
+    band's top at ss_cold before they moved the duty much (754 MHz with a
+    4 um starving diode).
+  - An NMOS pair comparing r4 with r5 gave 44.8 to 47.1%. One crossing of
+    r4 and r5 lies near 0.5 V, where the pair barely conducts, and its
+    output fell 188 ps after that crossing against 73 ps after the other.
+  - Weak cross-coupled inverters between two gates on r4 and r5 pulled the
+    ring into another mode at twice its frequency.
+
+  The clock is now taken from a comparator of r4 and r5, the last stage's
+  input and output. Their crossings split the period evenly whatever the
+  ring's rise and fall times, and they set the clock's edges. An NMOS and a
+  PMOS pair drive the same output, each with a mirror load and a tail from
+  the starving bias at half a stage's current, so both crossings are sensed
+  alike and the comparator's delay scales with the period. Its 0.35 um
+  inputs load r4 and r5 lightly. A 1 um by 0.7 um inverter after it offsets
+  the pin buffer, which lengthens the high phase by about a point in the
+  high band. The gate with en and the 3 um by 1.5 um driver on clk_vco are
+  unchanged.
+
+  The comparator loads the ring less than the old gate at low current, so
+  the low band's bottom at 0.3 V rose to 241.8 MHz at ff_cold against the
+  238 MHz margin (deck). The floor is now 0.46 of the threshold-referenced
+  current instead of 0.5, by fingers of 1.85 um against pv's 2 um.
+
+  Figures on the vco bench, schematic, ``signoff sim signoff/budiv.toml
+  vco --corner C --schematic --samples 0 --at band=B``, and the same on
+  signoff/crossings.toml for the crossings:
+
+  ============  ====  ========  ========  ========  ============  ========
+  Corner        Band  0.3 V     0.75 V    Duty      Kvco          VCO
+                      (MHz)     (MHz)     (%)       (GHz/V)       (uW)
+  ============  ====  ========  ========  ========  ============  ========
+  tt            0     208.2     566.0     50.7      0.81          146.3
+  tt            1     261.0     1155.5    50.9      2.30          293.0
+  ss_hot        0     193.9     467.8     50.6      0.71          115.5
+  ss_hot        1     286.1     871.4     50.9      0.79          244.4
+  ss_cold       0     144.9     443.3     50.1      0.82          125.0
+  ss_cold       1     150.7     855.5     50.5      0.82          265.9
+  ff_cold       0     233.4     635.5     50.5      0.64          186.2
+  ff_cold       1     258.6     1412.9    50.5      3.20          357.9
+  ff_hot        0     226.3     581.5     49.7      0.68          187.1
+  ff_hot        1     309.9     1299.8    50.5      2.60          358.6
+  ff_lowv_hot   0     257.6     663.9     50.4      0.74          123.4
+  ff_lowv_hot   1     447.6     1264.2    50.3      2.44          238.8
+  ss_bcs        0     175.9     523.1     50.4      1.06          130.7
+  ss_bcs        1     181.4     968.5     50.7      1.57          268.8
+  ff_wcs        0     191.2     495.4     49.8      0.80          182.0
+  ff_wcs        1     260.8     1124.4    50.5      2.14          356.4
+  ============  ====  ========  ========  ========  ============  ========
+
+  The startup bench gives 76.1 ns at ss_cold in band 1 against at most 200.
+  Kvco is taken at 300 MHz in band 0 and at 800 MHz in band 1, and power at
+  that point. Every locked vco row, the 238, 420, 380 and 840 MHz margins
+  and the low band's Kvco window hold at every locked corner. The duty was
+  56.2% at ff_hot and 54.3% at tt in the low band before, and the VCO takes
+  about 20 uW more at 300 MHz at ff_hot (187.1 against 167.5 uW). The
+  high band's Kvco is still outside its window, 2.30 GHz/V at tt against
+  2.24 before and 3.20 at ff_cold.
+
+Band bottoms at ff_lowv_hot (seventh attempt)
+  At ff, 1.08 V and 125 C the bottoms at 0.3 V were 261.1 and 445.5 MHz
+  against at most 250 and 400 (vco bench on signoff/crossings.toml,
+  schematic). The pair centres follow vdd down while the fast ring does not
+  slow, and the step pair's centre at 0.32 vdd is 0.35 V there, so in band
+  1 it is already half on at 0.3 V.
+
+  - A floor of 0.425 of the threshold-referenced current gave 245.1 MHz in
+    band 0 (deck) but raised Kvco at 300 MHz at tt to 0.869 GHz/V against
+    0.85 (vco bench), because 300 MHz then sits higher on pair A's slope.
+  - The step pair at 0.37 vdd gave 373.8 MHz in band 1 (deck) and kept the
+    slow corners' tops (855.5 MHz at ss_cold), but raised Kvco at 800 MHz
+    at tt from 2.24 to 2.53 GHz/V and to 3.65 at ff_cold (vco bench),
+    because the step then turns on nearer the lock point.
+
+  Neither was kept. The bottoms are now 257.6 and 447.6 MHz (vco bench,
+  schematic), so both rows stay open. A mend would have to hold the pair
+  centres up at ff and 1.08 V, while the slow corners' tops at 1.08 V rely
+  on them dropping.
+
+Low band's Kvco at ss_bcs (open)
+  Kvco at 300 MHz is 1.06 GHz/V, 1.03 before, at ss with res and cap at bcs against
+  the window's 0.85 (vco bench on signoff/crossings.toml, schematic). The
+  converter's slope falls as rppd rises, which holds the loop gain over the
+  locked corners, where ss comes with wcs passives. At ss with bcs
+  passives both move the same way. No change was tried.
+
 Whole macro
 -----------
 
