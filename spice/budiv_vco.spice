@@ -82,8 +82,10 @@ XMPPOFF pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * FLOOR
 * keeps the ring running at any control voltage. It follows the threshold-referenced current,
-* which falls at the fast and hot corners, where the ring runs quickest on the same current
-XMPF vbn pv vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
+* which falls at the fast and hot corners, where the ring runs quickest on the same current.
+* Fingers of 1.85 um against pv's 2 um trim it to 0.46 of that current, for the low band's
+* bottom at ff_cold. Less raises Kvco at 300 MHz at tt past 0.85 GHz/V
+XMPF vbn pv vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4 as=1.887p ad=1.258p ps=7.74u pd=5.16u
 
 * STARVING BIAS
 * diodes carry a quarter of the starving current, to save power
@@ -123,10 +125,32 @@ XMPH3 r3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28
 XMNH4 r4 enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPH5 r5 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* OUTPUT COMPARATOR
+* Compares the last stage's input with its output, so the clock edges fall where r4 and r5 cross.
+* Those crossings split the period evenly whatever the ring's rise and fall, which a gate's threshold
+* on the slow ring edges does not. The pairs are complementary because one crossing sits near
+* the NMOS pair's threshold and the other near the PMOS pair's
+XMD1 da r4 st vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMD2 db r5 st vss sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMDL1 da da vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDL2 db da vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQ1 qa r4 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMQ2 db r5 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMQL1 qa qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMQL2 db qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tails at half a stage's starving current, so the comparator's delay scales with the period
+XMDT st vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
+XMQT sq vbp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=7.36u pd=3.68u
+* holds db low while both tails are off
+XMNDOFF db enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * OUTPUT BUFFER
-XMPO1 ob r5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* a low threshold on db offsets the pin buffer, which lengthens the high phase by about a point
+XMPI oi db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNI oi db vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMPO1 ob oi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPO2 ob en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNO1 ob r5 no vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNO1 ob oi no vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNO2 no en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPO3 clk_vco ob vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNO3 clk_vco ob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -175,4 +199,10 @@ XCW40 sn5 vss cparasitic c=0.5f
 XCW41 ob vss cparasitic c=1f
 XCW42 no vss cparasitic c=0.5f
 XCW43 clk_vco vss cparasitic c=5f
+XCW44 da vss cparasitic c=1f
+XCW45 db vss cparasitic c=1f
+XCW46 st vss cparasitic c=1f
+XCW47 qa vss cparasitic c=1f
+XCW48 sq vss cparasitic c=1f
+XCW49 oi vss cparasitic c=1f
 .ends budiv_vco
