@@ -89,10 +89,27 @@ nmos mns3 selb2 sel2 vss 2.4
 align
 wsel xw3 sel2 selb2 match_hi3 match_lo3 force forceb
 wsel xw2 sel2 selb2 match_hi2 match_lo2 l1 lb1
+
+# CLOCK BUFFERS
+# Halfway between the first flop and the match gate, so that clki reaches both over equal lengths of track.
+# The clk pin sits here and drives only the clkb inverter.
+pmos mpcka clkb clk vdd 3
+pmos mpckb clkb clk vdd 3
+nmos mnck clkb clk vss 3
+pin_at clk [dict get [lindex $devices end] x]
+align
+pmos mpcia clki clkb vdd 4
+pmos mpcib clki clkb vdd 4
+pmos mpcic clki clkb vdd 4
+nmos mncia clki clkb vss 3
+nmos mncib clki clkb vss 3
+align
+
+# LAST WORD BIT
 wsel xw1 sel2 selb2 match_hi1 match_lo1 l0 lb0
 
 # ZERO STATES
-# Static decodes of the words for N=2 and N=3, beside the word select whose sel0 sets zs, and short of the rising-edge arm
+# Static decodes of the words for N=2, 3 and 4, beside the word select whose sel0 sets zs, and short of the rising-edge arm
 pmos mpz1 nz3 match_hi1 vdd 1.2
 pmos mpz2 zl match_hi2 nz3 1.2
 nmos mnz1 zl match_hi1 vss 0.6
@@ -112,6 +129,13 @@ pmos mpz10 zlb match_lo3 vdd 0.6
 pmos mpz11 zlb zll vdd 0.6
 nmos mnz10 zlb match_lo3 nz5 0.6
 nmos mnz11 nz5 zll vss 0.6
+align
+pmos mpz14 z4n match_hi0 vdd 0.6
+pmos mpz15 z4n match_hi1 vdd 0.6
+pmos mpz16 z4n match_hi3 vdd 0.6
+nmos mnz14 z4n match_hi0 nz7 0.6
+nmos mnz15 nz7 match_hi1 nz8 0.6
+nmos mnz16 nz8 match_hi3 vss 0.6
 align
 pmos mpz12 nz6 zlb vdd 2.4
 pmos mpz13 zs sel0 nz6 2.4
@@ -165,7 +189,8 @@ nmos mng5 gqb gq vss 0.3
 align
 
 # FALLING-EDGE ARM
-# Left of the match gate, the rising-edge arm to its right, so that both arms reach it alike
+# Left of the match gate and the rising-edge arm to its right, each with its output beside the gate, so that
+# ql and qr2 reach it over equal tracks
 pmos mpc6 hab en vdd 0.6
 pmos mpc5 pc2 rq vdd 3
 pmos mpc4 hab clki pc2 3
@@ -183,20 +208,6 @@ nmos mnql4 na5 hab vss 3
 align
 pmos mpql5 ql qlb vdd 2.4
 nmos mnql5 ql qlb vss 1.2
-align
-
-# CLOCK BUFFERS
-# The clk pin sits here, between the first flop and the match gate, and drives only the clkb inverter.
-pmos mpcka clkb clk vdd 3
-pmos mpckb clkb clk vdd 3
-nmos mnck clkb clk vss 3
-pin_at clk [dict get [lindex $devices end] x]
-align
-pmos mpcia clki clkb vdd 4
-pmos mpcib clki clkb vdd 4
-pmos mpcic clki clkb vdd 4
-nmos mncia clki clkb vss 3
-nmos mncib clki clkb vss 3
 align
 
 # MATCH
@@ -226,10 +237,18 @@ nmos mnr5 qr2 clkb nr3 1.6
 nmos mnr6 nr3 qr1b nr7 1.6
 nmos mnr14 nr7 zhcb vss 1.6
 align
+pmos mph5 ph5 z4n vdd 2.4
+pmos mph6 ph6 match_hi2 ph5 2.4
+pmos mph7 h4 qr2 ph6 2.4
+nmos mnh5 h4 z4n vss 0.6
+nmos mnh6 h4 match_hi2 vss 0.6
+nmos mnh7 h4 qr2 vss 0.8
+align
 pmos mpr4 qr1b en vdd 0.6
 pmos mpr1 qr1b clkb pr1 3.2
 pmos mpr14 pr1 zhc pr3 3.2
-pmos mpr15 pr3 hcb vdd 3.2
+pmos mpr15 pr3 hcb ph4 3.2
+pmos mpr18 ph4 h4 vdd 3.2
 pmos mpr17 pr3 zs pr4 3.2
 pmos mpr2 pr4 dec vdd 3.2
 pmos mpr3 pr4 w0 vdd 3.2
@@ -239,6 +258,7 @@ nmos mnr2 nr1 w0 nr2 2.4
 nmos mnr3 nr2 dec nr5 2.4
 nmos mnr15 nr1 zs nr5 2.4
 nmos mnr4 nr5 hcb vss 2.4
+nmos mnr16 nr5 h4 vss 2.4
 align
 pmos mpz7 zhcb zhc vdd 1.2
 nmos mnz7 zhcb zhc vss 0.6
