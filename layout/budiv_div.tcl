@@ -53,6 +53,9 @@ inv xi1 o1 p1
 xnorf xx1 p1 o1 l1 x1
 inv xi0a q0 qb0
 inv xi0b q0 qb0
+pmos mpkq1 kq1 qb0 vdd 2
+pmos mpkq2 q0 y0 kq1 2
+align
 xnorf xx0 q0 qb0 l0 x0
 
 # LOW DECODE
@@ -103,6 +106,14 @@ pmos mpcib clki clkb vdd 4
 pmos mpcic clki clkb vdd 4
 nmos mncia clki clkb vss 3
 nmos mncib clki clkb vss 3
+align
+# ck0 for the first flop's reset gate, from clkb beside its inverter
+pmos mpg3 ck0 clkb vdd 2
+pmos mpg4 ck0 gqb vdd 2
+nmos mng3 ck0 clkb ng2 2
+nmos mng4 ng2 gqb vss 2
+pmos mpg5 gqb gq vdd 0.6
+nmos mng5 gqb gq vss 0.3
 align
 
 # LAST WORD BIT
@@ -180,13 +191,6 @@ pmos mpg2 gq en vdd 1
 nmos mng1 gq qlb ng1 2
 nmos mng2 ng1 en vss 2
 align
-pmos mpg3 ck0 clkb vdd 2
-pmos mpg4 ck0 gqb vdd 2
-nmos mng3 ck0 clkb ng2 2
-nmos mng4 ng2 gqb vss 2
-pmos mpg5 gqb gq vdd 0.6
-nmos mng5 gqb gq vss 0.3
-align
 
 # FALLING-EDGE ARM
 # Left of the match gate and the rising-edge arm to its right, each with its output beside the gate, so that
@@ -227,6 +231,7 @@ pmos mpm3 pm1 qr2 vdd 2
 align
 
 # RISING-EDGE ARM
+# The second latch with qr2 beside the match gate, then h4, the hold and the first latch
 pmos mpr5 qr2 clki pr2 2
 pmos mpr6 pr2 qr1b vdd 2
 pmos mpr16 pr2 zhcb vdd 2
@@ -244,11 +249,25 @@ nmos mnh5 h4 z4n vss 0.6
 nmos mnh6 h4 match_hi2 vss 0.6
 nmos mnh7 h4 qr2 vss 0.8
 align
+
+# HOLD AFTER A RISING-EDGE MATCH
+# Beside the qr2 latch and h4, so that qr2 ends short of the first latch
+pmos mpc3 hcb en vdd 0.6
+pmos mpc1 hcb clki pc1 3
+pmos mpc2 pc1 rq vdd 3
+nmos mnc1 hcb clki nc1 3
+nmos mnc2 nc1 w0 nc2 3
+nmos mnc3 nc2 qr2 vss 3
+align
+
+# FIRST RISING-EDGE LATCH
 pmos mpr4 qr1b en vdd 0.6
 pmos mpr1 qr1b clkb pr1 3.2
 pmos mpr14 pr1 zhc pr3 3.2
-pmos mpr15 pr3 hcb ph4 3.2
-pmos mpr18 ph4 h4 vdd 3.2
+pmos mpr15a pr3 hcb ph4 3.2
+pmos mpr15b pr3 hcb ph4 3.2
+pmos mpr18a ph4 h4 vdd 3.2
+pmos mpr18b ph4 h4 vdd 3.2
 pmos mpr17 pr3 zs pr4 3.2
 pmos mpr2 pr4 dec vdd 3.2
 pmos mpr3 pr4 w0 vdd 3.2
@@ -267,15 +286,6 @@ pmos mpz4 pz1 hcb vdd 4.8
 pmos mpz5 zhc zb pz1 4.8
 nmos mnz4 zhc hcb vss 1.6
 nmos mnz5 zhc zb vss 1.6
-align
-
-# HOLD AFTER A RISING-EDGE MATCH
-pmos mpc3 hcb en vdd 0.6
-pmos mpc1 hcb clki pc1 3
-pmos mpc2 pc1 rq vdd 3
-nmos mnc1 hcb clki nc1 3
-nmos mnc2 nc1 w0 nc2 3
-nmos mnc3 nc2 qr2 vss 3
 align
 
 # RESET DRIVERS

@@ -262,6 +262,10 @@ xhms vdd vss l1 lb1 hmba hmbb hmb hm budiv_div_wsel
 * dec = the count equals the state, hm and both low bits, one period before the firing edge
 xi0a vdd vss q0 qb0 budiv_div_inv
 xi0b vdd vss q0 qb0 budiv_div_inv
+* q0 floats high while clk is high, and a new word flips the compare gate onto it, which shares its charge with
+* x0. This half keeper holds it up while y0 is low.
+XMPKQ1 kq1 qb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPKQ2 q0 y0 kq1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xx0 vdd vss q0 qb0 l0 x0 budiv_div_xnorf
 xx1 vdd vss p1 o1 l1 x1 budiv_div_xnorf
 XMPK1 decb x0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
@@ -361,8 +365,11 @@ XMNH6 h4 match_hi2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 XMNH7 h4 qr2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMPR1 qr1b clkb pr1 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMPR14 pr1 zhc pr3 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMPR15 pr3 hcb ph4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMPR18 ph4 h4 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* hcb and h4 in series, each twice as wide, so that the clear after a match is as quick as through hcb alone
+XMPR15A pr3 hcb ph4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMPR15B pr3 hcb ph4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMPR18A ph4 h4 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMPR18B ph4 h4 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMPR17 pr3 zs pr4 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMPR2 pr4 dec vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XMPR3 pr4 w0 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
