@@ -234,6 +234,75 @@ Divider at N=4 at the slow corners (open)
   next arm needs to be shorter than two periods at the slow corners, for
   example with an arm for N=4 taken from the match itself, as N=2 has.
 
+  On the schematic as it now stands, after the drawn divider's wider
+  devices, N=4 counts at both slow corners (6.5e-06 periods and 52.08% at
+  ss_cold, -2e-06 and 52.02% at ss_hot, divider bench, schematic). The
+  fault is left on the extracted netlist only, where it gives no second
+  frame edge at ss_cold.
+
+Divider at N=4 on the drawing (third attempt)
+  On the extracted netlist at ss_cold the reset latch lets go 0.9 ns after
+  the firing edge, 150 ps before the next rising edge, so hcb reaches only
+  0.75 V and sags to 0.6 V when clk rises. We added h4, a NOR of a static
+  N=4 flag (match_hi bits 0, 1 and 3 set, bit 2 clear) and qr2, beside hcb
+  in the first rising-edge latch. qr2 is high from the arm until the
+  match's own latch clears it, so h4 covers the stale decode at the firing
+  edge and lets go 0.5 ns later, without waiting for the reset.
+
+  - With h4 patched into the committed drawing's extracted netlist, N=4
+    counts at ss_cold (6.5e-06 periods, 51.97%).
+  - Drawn with the clock buffers moved (see "Clock buffers halfway" under
+    Layout), N=4 counts at ss_cold and ss_hot (-1.05e-05 and -2e-06,
+    51.87% at ss_hot), but N=3 at ss_cold counts 4. The h4 PMOS in series
+    with hcb's made the clear of the first latch a four-device stack, and
+    qr1b reached only 0.5 V before the falling edge. Two instances of each
+    of the two PMOS restored it (N=3 -5.0e-05, 55.47%, patched netlist).
+  - With that, N=63 miscounts at ss_cold on every drawing we tried. After
+    a rising-edge match q0 floats high through the high phase, and the new
+    word flips the bit-0 compare gate, which for a moment joins q0 to qb0
+    through x0. q0 fell from 0.99 to 0.5 V and the first flop toggled
+    wrongly, so one frame half was 30.4 periods (ratio_error -1.0). In the
+    committed placement with h4 the same half was a period long (+1.0),
+    and N=3 at ss_cold gave 3.2e-03.
+  - A half keeper on q0, two 2 um PMOS gated by qb0 and y0, mended the dip
+    in a patched netlist. Drawn, it lengthened y0 from 23 to 27 fF, the
+    decode of state 30 reached the arming latch 150 ps before it closed,
+    and N=63 gave no second frame edge at ss_cold and ss_hot.
+
+  None of this is in the divider. Every figure is from the divider bench
+  (``signoff sim signoff/budiv.toml divider --corner C --samples 0 --at
+  ratio=R``), on the extracted layout unless a line says otherwise. The
+  bit-0 compare needs a static copy of q0, or gates that break before they
+  make, before h4 can go in.
+
+First flop lifted on the schematic at ss_cold
+  The schematic alone gives no second frame edge at ss_cold at N=5, 6, 9,
+  10 and 63, while N=2, 3 and 4 count (divider bench, schematic). While clk
+  is low x floats low, and the two 3 um stage-two PMOS that it gates lift
+  it to 0.47 V as b and y rise, so y0 reaches only 0.75 V and q0 stops at
+  0.4 V. The extracted netlist puts 6 fF of wiring on x, which hides it.
+
+  - A 0.6 um NMOS on x gated by y holds x low while y is high. On the
+    schematic at ss_cold it counts every ratio below (with h4, divider
+    bench, schematic).
+  - Drawn, it slows y0, and N=3 at ss_cold counts 1.25e-02 periods off
+    (9.0e-03 at ss_hot), against -5.08e-05 without it. At 0.3 um the
+    schematic still counts N=9 at ss_cold (-3.85e-05, 50.98%), but the
+    drawing gives 2.47e-02 at N=3. It is not in the divider either.
+
+  ==  ==========  ========
+  N   error       duty (%)
+  ==  ==========  ========
+  2   -1.0e-06    54.06
+  3   -4.0e-05    54.98
+  4   6.5e-06     52.07
+  5   -2.2e-05    51.29
+  6   5.5e-06     51.40
+  9   -3.7e-05    52.92
+  10  -5.0e-06    50.85
+  63  -4.0e-05    50.24
+  ==  ==========  ========
+
 Pump
 ----
 
@@ -793,3 +862,50 @@ Drawn row beside undrawn bench cells
   worst (ss_cold, N=2) in a CI run on a clean clone. The row stays pending
   until those cells are drawn, or the bench drives the divider alone with
   the same loads.
+
+Clock buffers halfway (not kept)
+  We moved the two clock inverters between the upper word bits and the
+  last word bit, so that clki runs 77.5 um to the first flop's clock gates
+  and 72.8 um to the match gate, and the falling-edge arm's ql inverter and
+  the rising-edge arm's qr2 latch each stand 1.8 um from the match gate,
+  both on one Metal3 track with Metal2 and Metal4 columns. It passed the
+  kit deck's DRC, ``make rules`` and LVS, and it did not count.
+
+  - clkb grew from 25 to 34 fF, and ck0, still formed beside the
+    falling-edge arm, released the first flop's reset gate 200 ps after
+    clk fell. q0 then reached only 0.83 V before the next rising edge, and
+    one frame at N=4 at ss_cold was 5 periods long. The ck0 gate beside
+    the clock inverters mended that.
+  - qr2 carries 17 fF against ql's 6.6 fF, because it also feeds the hold
+    and h4. The hold beside the qr2 latch cut its track from 35 to 19 um.
+  - That drawing then counted N=2, 3, 4, 9 and 10 at ss_cold, ss_hot, tt
+    and ff_cold, with N=3 at 56.09% at ss_cold and 56.34% at ss_hot, but
+    N=63 failed at both slow corners (see "Divider at N=4 on the drawing").
+
+  The drawing stays as before (divider bench, extracted layout, ``signoff
+  sim signoff/budiv.toml divider --corner C --samples 0 --at ratio=R``).
+
+  =======  ==  ==========  ========  ==========
+  corner   N   error       duty (%)  power (uW)
+  =======  ==  ==========  ========  ==========
+  ss_cold  2   -3.8e-04    53.84
+  ss_cold  3   -1.9e-04    56.09
+  ss_cold  4   6.5e-06     52.01
+  ss_cold  9   6.4e-05     51.40     785
+  ss_cold  10  -5.0e-06    50.82
+  ss_cold  63  no edge
+  ss_hot   3   7.4e-04     56.34
+  ss_hot   4   6.5e-06     51.96
+  ss_hot   9   2.1e-05     51.59     790
+  ss_hot   63  no edge
+  tt       3   -1.2e-05    53.77
+  tt       4   -2.0e-06    51.21
+  tt       9   -4.5e-06    51.25     987
+  tt       63  4.5e-05     50.18
+  ff_cold  3   -4.9e-06    52.59
+  ff_cold  4   -2.0e-06    50.76
+  ff_cold  9   -4.5e-06    50.85     1231
+  =======  ==  ==========  ========  ==========
+
+  The table is of the moved drawing with the q0 keeper. Its N=2 and 10
+  passed at every corner run.

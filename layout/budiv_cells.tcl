@@ -702,7 +702,6 @@ proc budiv::tff0 {name clk gq ck rq enb q y} {
     pmos ${n}mpa3 ${n}g ${n}gb vdd 3
     nmos ${n}mn1a ${n}a $q vss 0.6
     nmos ${n}mn1b ${n}x $clk ${n}a 0.6
-    nmos ${n}mnk ${n}x $y vss 0.6
     nmos ${n}mnv ${n}vg $gq vss 1
     nmos ${n}mn2 $y $clk vss 0.8
     nmos ${n}mne $y $enb vss 0.3

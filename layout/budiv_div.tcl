@@ -53,9 +53,6 @@ inv xi1 o1 p1
 xnorf xx1 p1 o1 l1 x1
 inv xi0a q0 qb0
 inv xi0b q0 qb0
-pmos mpkq1 kq1 qb0 vdd 2
-pmos mpkq2 q0 y0 kq1 2
-align
 xnorf xx0 q0 qb0 l0 x0
 
 # LOW DECODE
@@ -92,35 +89,10 @@ nmos mns3 selb2 sel2 vss 2.4
 align
 wsel xw3 sel2 selb2 match_hi3 match_lo3 force forceb
 wsel xw2 sel2 selb2 match_hi2 match_lo2 l1 lb1
-
-# CLOCK BUFFERS
-# Halfway between the first flop and the match gate, so that clki reaches both over equal lengths of track.
-# The clk pin sits here and drives only the clkb inverter.
-pmos mpcka clkb clk vdd 3
-pmos mpckb clkb clk vdd 3
-nmos mnck clkb clk vss 3
-pin_at clk [dict get [lindex $devices end] x]
-align
-pmos mpcia clki clkb vdd 4
-pmos mpcib clki clkb vdd 4
-pmos mpcic clki clkb vdd 4
-nmos mncia clki clkb vss 3
-nmos mncib clki clkb vss 3
-align
-# ck0 for the first flop's reset gate, from clkb beside its inverter
-pmos mpg3 ck0 clkb vdd 2
-pmos mpg4 ck0 gqb vdd 2
-nmos mng3 ck0 clkb ng2 2
-nmos mng4 ng2 gqb vss 2
-pmos mpg5 gqb gq vdd 0.6
-nmos mng5 gqb gq vss 0.3
-align
-
-# LAST WORD BIT
 wsel xw1 sel2 selb2 match_hi1 match_lo1 l0 lb0
 
 # ZERO STATES
-# Static decodes of the words for N=2, 3 and 4, beside the word select whose sel0 sets zs, and short of the rising-edge arm
+# Static decodes of the words for N=2 and N=3, beside the word select whose sel0 sets zs, and short of the rising-edge arm
 pmos mpz1 nz3 match_hi1 vdd 1.2
 pmos mpz2 zl match_hi2 nz3 1.2
 nmos mnz1 zl match_hi1 vss 0.6
@@ -140,13 +112,6 @@ pmos mpz10 zlb match_lo3 vdd 0.6
 pmos mpz11 zlb zll vdd 0.6
 nmos mnz10 zlb match_lo3 nz5 0.6
 nmos mnz11 nz5 zll vss 0.6
-align
-pmos mpz14 z4n match_hi0 vdd 0.6
-pmos mpz15 z4n match_hi1 vdd 0.6
-pmos mpz16 z4n match_hi3 vdd 0.6
-nmos mnz14 z4n match_hi0 nz7 0.6
-nmos mnz15 nz7 match_hi1 nz8 0.6
-nmos mnz16 nz8 match_hi3 vss 0.6
 align
 pmos mpz12 nz6 zlb vdd 2.4
 pmos mpz13 zs sel0 nz6 2.4
@@ -191,10 +156,16 @@ pmos mpg2 gq en vdd 1
 nmos mng1 gq qlb ng1 2
 nmos mng2 ng1 en vss 2
 align
+pmos mpg3 ck0 clkb vdd 2
+pmos mpg4 ck0 gqb vdd 2
+nmos mng3 ck0 clkb ng2 2
+nmos mng4 ng2 gqb vss 2
+pmos mpg5 gqb gq vdd 0.6
+nmos mng5 gqb gq vss 0.3
+align
 
 # FALLING-EDGE ARM
-# Left of the match gate and the rising-edge arm to its right, each with its output beside the gate, so that
-# ql and qr2 reach it over equal tracks
+# Left of the match gate, the rising-edge arm to its right, so that both arms reach it alike
 pmos mpc6 hab en vdd 0.6
 pmos mpc5 pc2 rq vdd 3
 pmos mpc4 hab clki pc2 3
@@ -214,6 +185,20 @@ pmos mpql5 ql qlb vdd 2.4
 nmos mnql5 ql qlb vss 1.2
 align
 
+# CLOCK BUFFERS
+# The clk pin sits here, between the first flop and the match gate, and drives only the clkb inverter.
+pmos mpcka clkb clk vdd 3
+pmos mpckb clkb clk vdd 3
+nmos mnck clkb clk vss 3
+pin_at clk [dict get [lindex $devices end] x]
+align
+pmos mpcia clki clkb vdd 4
+pmos mpcib clki clkb vdd 4
+pmos mpcic clki clkb vdd 4
+nmos mncia clki clkb vss 3
+nmos mncib clki clkb vss 3
+align
+
 # MATCH
 # The rising-edge stack and the falling-edge stack are mirror images about matchb, with clki and clkb innermost.
 nmos mnm6 nm5 ql vss 3
@@ -231,7 +216,6 @@ pmos mpm3 pm1 qr2 vdd 2
 align
 
 # RISING-EDGE ARM
-# The second latch with qr2 beside the match gate, then h4, the hold and the first latch
 pmos mpr5 qr2 clki pr2 2
 pmos mpr6 pr2 qr1b vdd 2
 pmos mpr16 pr2 zhcb vdd 2
@@ -242,32 +226,10 @@ nmos mnr5 qr2 clkb nr3 1.6
 nmos mnr6 nr3 qr1b nr7 1.6
 nmos mnr14 nr7 zhcb vss 1.6
 align
-pmos mph5 ph5 z4n vdd 2.4
-pmos mph6 ph6 match_hi2 ph5 2.4
-pmos mph7 h4 qr2 ph6 2.4
-nmos mnh5 h4 z4n vss 0.6
-nmos mnh6 h4 match_hi2 vss 0.6
-nmos mnh7 h4 qr2 vss 0.8
-align
-
-# HOLD AFTER A RISING-EDGE MATCH
-# Beside the qr2 latch and h4, so that qr2 ends short of the first latch
-pmos mpc3 hcb en vdd 0.6
-pmos mpc1 hcb clki pc1 3
-pmos mpc2 pc1 rq vdd 3
-nmos mnc1 hcb clki nc1 3
-nmos mnc2 nc1 w0 nc2 3
-nmos mnc3 nc2 qr2 vss 3
-align
-
-# FIRST RISING-EDGE LATCH
 pmos mpr4 qr1b en vdd 0.6
 pmos mpr1 qr1b clkb pr1 3.2
 pmos mpr14 pr1 zhc pr3 3.2
-pmos mpr15a pr3 hcb ph4 3.2
-pmos mpr15b pr3 hcb ph4 3.2
-pmos mpr18a ph4 h4 vdd 3.2
-pmos mpr18b ph4 h4 vdd 3.2
+pmos mpr15 pr3 hcb vdd 3.2
 pmos mpr17 pr3 zs pr4 3.2
 pmos mpr2 pr4 dec vdd 3.2
 pmos mpr3 pr4 w0 vdd 3.2
@@ -277,7 +239,6 @@ nmos mnr2 nr1 w0 nr2 2.4
 nmos mnr3 nr2 dec nr5 2.4
 nmos mnr15 nr1 zs nr5 2.4
 nmos mnr4 nr5 hcb vss 2.4
-nmos mnr16 nr5 h4 vss 2.4
 align
 pmos mpz7 zhcb zhc vdd 1.2
 nmos mnz7 zhcb zhc vss 0.6
@@ -286,6 +247,15 @@ pmos mpz4 pz1 hcb vdd 4.8
 pmos mpz5 zhc zb pz1 4.8
 nmos mnz4 zhc hcb vss 1.6
 nmos mnz5 zhc zb vss 1.6
+align
+
+# HOLD AFTER A RISING-EDGE MATCH
+pmos mpc3 hcb en vdd 0.6
+pmos mpc1 hcb clki pc1 3
+pmos mpc2 pc1 rq vdd 3
+nmos mnc1 hcb clki nc1 3
+nmos mnc2 nc1 w0 nc2 3
+nmos mnc3 nc2 qr2 vss 3
 align
 
 # RESET DRIVERS
