@@ -262,7 +262,7 @@ Divider at N=4 on the drawing (third attempt)
     word flips the bit-0 compare gate, which for a moment joins q0 to qb0
     through x0. q0 fell from 0.99 to 0.5 V and the first flop toggled
     wrongly, so one frame half was 30.4 periods (ratio_error -1.0). In the
-    committed placement with h4 the same half was a period long (+1.0),
+    committed placement with h4 one frame half was a period too long (+1.0),
     and N=3 at ss_cold gave 3.2e-03.
   - A half keeper on q0, two 2 um PMOS gated by qb0 and y0, mended the dip
     in a patched netlist. Drawn, it lengthened y0 from 23 to 27 fF, the
