@@ -909,3 +909,20 @@ Clock buffers halfway (not kept)
 
   The table is of the moved drawing with the q0 keeper. Its N=2 and 10
   passed at every corner run.
+
+Ratio sweep on the drawing at ss_cold (part)
+  The ratio sweep on the committed drawing's extracted netlist at ss_cold
+  (``scripts/ratio_sweep.sh ss_cold``, extracted layout) was stopped after
+  ratios 2 to 39. Ratios 6 to 39 pass, with the worst count error
+  5.8e-05 periods (N=37) and duty from 50.22 (N=38) to 52.35% (N=7).
+
+  =====  ==========  ========  ======================
+  N      error       duty (%)  fault
+  =====  ==========  ========  ======================
+  2      1.4e-04     53.61     duty
+  3      -5.1e-05    55.43     duty
+  4      none        none      no second frame edge
+  5      3.0         none      counts 8
+  =====  ==========  ========  ======================
+
+  N=5 was not in the drawing's earlier runs. It has not been looked into.
