@@ -67,8 +67,8 @@ sweep: ctrl layout
 CROSSING_CORNERS ?= ff_lowv_hot,ss_bcs,ff_wcs
 CROSSING_BENCHES ?= vco cp loops divider startup
 
-crossings: ctrl
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic --samples 0 --out build/signoff/crossings
+crossings: ctrl layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/signoff/crossings
 
 # KIT RULES
 PYTHON_EXE ?= python3

@@ -155,15 +155,18 @@ cross: ff_lowv_hot (ff, 1.08 V, 125 C), ss_bcs (ss, 1.08 V, -40 C, res and
 cap at bcs) and ff_wcs (ff, 1.32 V, 125 C, res and cap at wcs). The slow,
 1.08 V, -40 C crossing is the locked ss_cold corner and runs in CI. Every
 figure is from the schematic, in the runs `build/signoff/crossings` (cp,
-loops, divider, startup) and `build/signoff/crossings_vco` (vco), on the
-divider's schematic before it was drawn.
+loops, divider, startup, on the divider's schematic before it was drawn)
+and, for the VCO with its clock comparator, one `signoff sim
+signoff/crossings.toml vco --corner C --schematic --at band=B` run for
+each corner and band. `make crossings` now runs the divider from its
+extracted netlist, and the divider's crossings have not been run on it.
 
 | Bench, figure | ff_lowv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|
-| vco, low band bottom and top (MHz) | 261.1 (not met), 658.1 | 183.0, 521.3 | 194.4, 488.8 |
-| vco, high band bottom and top (MHz) | 445.5 (not met), 1248.9 | 187.5, 957.3 | 261.0, 1108.4 |
-| vco, Kvco at 300 and 800 MHz (GHz/V) | 0.70, 2.38 (not met) | 1.03 (not met), 1.49 (not met) | 0.78, 2.09 (not met) |
-| vco, duty at the clk pin, low and high band | 55.1, 53.6% (55.1 not met) | 50.8, 52.2% | 56.3, 55.2% (both not met) |
+| vco, low band bottom and top (MHz) | 257.6 (not met), 663.9 | 175.9, 523.1 | 191.2, 495.4 |
+| vco, high band bottom and top (MHz) | 447.6 (not met), 1264.2 | 181.4, 968.5 | 260.8, 1124.4 |
+| vco, Kvco at 300 and 800 MHz (GHz/V) | 0.74, 2.44 (not met) | 1.06 (not met), 1.57 (not met) | 0.80, 2.14 (not met) |
+| vco, duty at the clk pin, low and high band | 50.4, 50.3% | 50.4, 50.7% | 49.8, 50.5% |
 | cp, mismatch | 0.035 to 0.049% | 0.040 to 0.106% | 0.089 to 0.097% |
 | cp, idle current on vctrl | -6.78 nA | 0.04 nA | -6.56 nA |
 | loops, balancer phase margin | 93.4 deg | 99.7 deg | 107.5 deg |
@@ -175,8 +178,9 @@ divider's schematic before it was drawn.
 The pump, its balancer, the divider and the start meet every row at all
 three crossings. The VCO does not. At ff with 1.08 V and 125 C both bands'
 bottoms are too high, because the pair centres follow vdd down while the
-fast ring does not slow, and the duty at the clk pin leaves 45 to 55% at the
-fast corners. These misses stand in `signoff/pending` under crossings.
+fast ring does not slow, and at ss with the passives at bcs the low band's
+Kvco is too high. The duty at the clk pin now holds at all three. These
+misses stand in `signoff/pending` under crossings.
 
 Run times
 ---------
