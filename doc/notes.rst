@@ -690,9 +690,10 @@ Lock from enable at the slow corners
 
   On the drawn divider's extracted netlist the same run settles at both
   slow corners, in 1.74 us at ss_cold (preset 0.434 V, peak 886.3 MHz) and
-  1.66 us at ss_hot (preset 0.432 V, peak 900.0 MHz) (enable bench,
-  extracted divider, ``signoff sim signoff/budiv.toml enable --corner C
-  --at ratio=32 --at band=1``). The VCO's start near its ceiling no
+  1.66 us at ss_hot (preset 0.432 V, peak 900.0 MHz), and with the VCO's
+  clock comparator in 1.62 us (peak 897.4 MHz) and 1.50 us (peak
+  910.4 MHz) (enable bench, extracted divider, ``signoff sim
+  signoff/budiv.toml enable --corner C --at ratio=32 --at band=1``). The VCO's start near its ceiling no
   longer stalls the count, though the ceiling bench still finds the
   divider short of 1.05 times that ceiling at both corners.
 

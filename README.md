@@ -86,9 +86,10 @@ run.
 The lock bench also prints the pump current and Kvco at its lock point. Its
 pump run gives 12.03 and 12.01 uA up and down at tt, 24.21 and 24.16 uA at
 N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased while en is low. N=32 in the
-high band from enable with vctrl at its preset settles in 1.74 us at
-ss_cold and 1.66 us at ss_hot, with peaks of 886.3 and 900.0 MHz (enable
-bench, extracted divider, run by hand before the CI run). Why the high band's Kvco, the
+high band from enable with vctrl at its preset settles in 1.62 us at
+ss_cold and 1.50 us at ss_hot, with peaks of 897.4 and 910.4 MHz (enable
+bench, extracted divider, `signoff sim signoff/budiv.toml enable` at each
+corner, run beside the CI run). Why the high band's Kvco, the
 VCO's duty and the divider maximum are still open, and what was tried, is
 in `doc/notes.rst`. The faults found in the plan and in the landings, and
 the test that covers each, are in `doc/design_review.rst`.
