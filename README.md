@@ -89,7 +89,7 @@ N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased while en
 high band from enable with vctrl at its preset settles in 1.62 us at
 ss_cold and 1.50 us at ss_hot, with peaks of 897.4 and 910.4 MHz (enable
 bench, extracted divider, `signoff sim signoff/budiv.toml enable` at each
-corner, run beside the CI run). Why the high band's Kvco, the
+corner, run by hand, partly beside the CI run). Why the high band's Kvco, the
 VCO's duty and the divider maximum are still open, and what was tried, is
 in `doc/notes.rst`. The faults found in the plan and in the landings, and
 the test that covers each, are in `doc/design_review.rst`.
