@@ -1070,3 +1070,6 @@ Ratio sweep on the drawing at ss_cold (part)
   =====  ==========  ========  ======================
 
   N=5 was not in the drawing's earlier runs. It has not been looked into.
+  Ratios 40 to 63 at ss_cold all pass, within 7.5e-05 periods (N=54) and
+  with duty from 50.13 to 50.39%, and at tt 61 of 62 pass, N=3 failing
+  on duty at 53.36% (``scripts/ratio_sweep.sh``, extracted layout).

@@ -124,28 +124,30 @@ Ratio sweep
 `make sweep` runs the divider bench at 850 MHz for every ratio from 2 to 63
 at tt and at ss_cold and prints a pass or fail line for each, failing a
 ratio whose count is off by more than 0.01 periods, whose duty leaves 47 to
-53%, or which prints no figure. The runs of this landing's divider (schematic,
-`build/sweep/tt` and `build/sweep/ss_cold`, with ratios 26 to 63 at tt
-rerun in a second pass after the first was stopped) give the table below.
-These runs were made on the divider's schematic with its estimated wire
-loads, before the drawn divider went in, and have not been repeated on
-its extracted netlist.
+53%, or which prints no figure. On the drawn divider's extracted netlist
+(`scripts/ratio_sweep.sh`, `build/sweep/tt` and `build/sweep/ss_cold`, with
+ss_cold run in two parts, ratios 2 to 39 and then 40 to 63, the second and
+the tt sweep partly beside the CI run) the sweep gives the table below.
 
 | Corner | Passed | Worst count error | Duty |
 |---|---|---|---|
-| tt | 62 of 62 | 8e-05 periods (N=61) | 50.04 (N=63) to 52.68% (N=2) |
-| ss_cold | 60 of 62 | 7.5e-05 periods (N=48) | 50.06 (N=61) to 51.46% (N=6) over the passing ratios |
+| tt | 61 of 62 | 7.5e-05 periods (N=54) | 50.08 (N=62) to 52.28% (N=2) over the passing ratios |
+| ss_cold | 58 of 62 | 7.5e-05 periods (N=54) | 50.13 to 52.35% (N=7) over the passing ratios |
 
-The two misses at ss_cold:
+The misses:
 
-| Ratio | Figure | Cause |
-|---|---|---|
-| 2 | count error 2.7e-05 periods, duty 54.23% | the reset pulses come exactly one input period apart, but frame falls 330 ps after rst rises and rises 226 ps after it, so the output path's 100 ps of rise and fall skew is 4% of the 2.35 ns frame period. The locked duty row holds at N=9 and 10 only |
-| 4 | divides by 12 | the loop from a rising-edge match through the reset pulse to the next arm takes longer than the two periods that N=4 allows, so every other match is missed (doc/notes.rst, "Divider at N=4 at the slow corners") |
+| Corner | Ratio | Figure | Cause |
+|---|---|---|---|
+| tt | 3 | count error -7.5e-06 periods, duty 53.36% | the rising-edge and falling-edge match paths are not drawn alike, so the two frame halves differ in latency |
+| ss_cold | 2 | count error 1.4e-04 periods, duty 53.61% | the output path's rise and fall skew is a larger share of the short frame period |
+| ss_cold | 3 | count error -5.1e-05 periods, duty 55.43% | as at tt |
+| ss_cold | 4 | no second frame edge | the reset latch lets go 0.9 ns after the firing edge, and the hold on the rising-edge arm does not recover within the two periods that N=4 allows (doc/notes.rst, "Divider at N=4 on the drawing") |
+| ss_cold | 5 | counts 8 | not yet looked into |
 
-A run by hand of the same bench at ss_hot gives the same count of 12 at
-N=4, so N=4 fails at both slow corners. The sweep stands in
-`signoff/pending` until both corners pass.
+Before the drawing went in, the divider's schematic with estimated wire
+loads passed 62 of 62 ratios at tt and 60 of 62 at ss_cold, where N=2 gave
+54.23% duty and N=4 divided by 12. The sweep stands in `signoff/pending`
+until both corners pass.
 
 Crossings
 ---------
