@@ -209,7 +209,10 @@ Divider below the VCO's ceiling at the slow corners
   counts within 1.44e-04 periods (ceiling bench, extracted divider, ``signoff sim signoff/budiv.toml
   ceiling --corner C``). The VCO needs at least 840 MHz at 0.75 V at the
   slow corners, so its ceiling cannot come down far, and the divider's
-  slow-corner maximum is what has to rise.
+  slow-corner maximum is what has to rise. With the VCO's clock comparator
+  the CI run gives ceilings of 892.8 MHz at ss_cold and 910.8 MHz at
+  ss_hot, and the divider again gives too few frame edges at 937.5 and
+  956.3 MHz there.
 
 Divider maximum bench
   A bench that bisects the input frequency from 500 to 1500 MHz over five
@@ -836,9 +839,10 @@ Trapezoidal integration in the lock bench
   figures are not unchanged, so the bench keeps Gear integration.
 
 CI time (open)
-  The CI run on a clean clone of this landing took 56.1 minutes, and the
-  lock bench's N=32 run at tt 38 minutes of it, against the plan's 40 and
-  25. Alone that run takes 34.7 minutes on the extracted divider (30.6 on
+  A CI run on a clean clone took 56.1 minutes, and the lock bench's N=32
+  run at tt 38 minutes of it, against the plan's 40 and 25. The CI run of
+  the landing with the ceiling bench took 60.3 minutes, with other runs
+  sharing the machine for most of it. Alone that run takes 34.7 minutes on the extracted divider (30.6 on
   the schematic), so no packing of the runs can bring the whole run under
   40 minutes while the bench simulates the whole macro for 56 reference
   cycles at 800 MHz. The four measures tried on the lock bench were a

@@ -47,24 +47,24 @@ with their best figures.
 
 | Row | Limit | Figure |
 |---|---|---|
-| lock_low_band, N=12 | at most 40 cycles | 31 (tt), 39 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
-| lock_high_band, N=32, tt | at most 40 cycles | 32 |
-| power at 800 MHz, tt | at most 1.6 mW | 1.078 mW, against 0.650 mW with the divider's schematic before it was drawn |
-| power at 300 MHz, tt | none | 0.549 mW |
-| vco_low_band_bottom | at most 250 MHz | 150.7 (ss_cold) to 237.0 MHz (ff_cold) |
-| vco_low_band_top | at least 400 MHz | 442.0 (ss_cold) to 629.3 MHz (ff_cold) |
-| vco_high_band_bottom | at most 400 MHz | 155.7 (ss_cold) to 309.9 MHz (ff_hot) |
-| vco_high_band_top | at least 800 MHz | 846.1 (ss_cold) to 1395.4 MHz (ff_cold) |
+| lock_low_band, N=12 | at most 40 cycles | 31 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
+| lock_high_band, N=32, tt | at most 40 cycles | 31 |
+| power at 800 MHz, tt | at most 1.6 mW | 1.124 mW, against 0.650 mW with the divider's schematic before it was drawn |
+| power at 300 MHz, tt | none | 0.566 mW |
+| vco_low_band_bottom | at most 250 MHz | 144.9 (ss_cold) to 233.4 MHz (ff_cold) |
+| vco_low_band_top | at least 400 MHz | 443.3 (ss_cold) to 635.5 MHz (ff_cold) |
+| vco_high_band_bottom | at most 400 MHz | 150.7 (ss_cold) to 309.9 MHz (ff_hot) |
+| vco_high_band_top | at least 800 MHz | 855.5 (ss_cold) to 1412.9 MHz (ff_cold) |
 | cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
 | cp_mismatch_samples, tt | at most 5% | at most 1.78% over 20 samples in each band |
 | amplifier_stability | at least 45 deg | 92.6 deg (ff_hot) |
-| startup | at most 200 ns | 54.5 to 79.7 ns (ss_cold, band 1) |
+| startup | at most 200 ns | 54.5 to 79.6 ns (ss_cold, band 1) |
 | divider_count at 850 MHz, ss_hot and ss_cold, extracted | within 0.01 | at most 1.41e-4 periods at N=2, 3, 9, 10 and 63 |
 | divider_duty at 850 MHz, extracted | 47 to 53% | 50.78 to 51.70% at N=9 and 10 |
 | divider_duty_samples, ss_hot, extracted | 47 to 53% | 50.69 to 51.85% at N=9 and 10 over 20 samples |
-| divider_count_drawn, extracted | within 0.01 | at most 1.27e-4 periods (ss_cold, N=2) at N=2, 3, 9, 10 and 63 on the divider-alone bench (`signoff run signoff/budiv_div.toml`, SIGNOFF PASS, before the CI run) |
-| ripple_low_band, tt (stretch) | at most 3 mV | 58.8 mV, not met |
-| ripple_high_band, tt (stretch) | at most 3 mV | 41.8 mV, not met |
+| divider_count_drawn, extracted | within 0.01 | at most 1.27e-4 periods (ss_cold, N=2) at N=2, 3, 9, 10 and 63 on the divider-alone bench; `signoff/budiv_div.toml` signs off with SIGNOFF PASS |
+| ripple_low_band, tt (stretch) | at most 3 mV | 58.7 mV, not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 42.8 mV, not met |
 
 Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
 plan sets and the specification does not name. They come from the same CI
@@ -72,25 +72,27 @@ run.
 
 | Row | Window | Figure |
 |---|---|---|
-| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.62 (ff_hot) to 0.78 (ss_cold) |
-| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.61 to 0.80 |
-| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.77 at the slow corners; up to 3.14 at tt and the fast corners, not met |
-| VCO band margins | 238, 420, 380, 840 MHz | met at every corner (237.0 MHz at ff_cold, 846.1 MHz at ss_cold) |
-| vco_duty at the clk pin | 45 to 55% | 50.8 to 56.2%; two runs at ff_hot above 55%, not met |
+| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.64 (ff_cold) to 0.81 (tt) |
+| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.64 (ff_cold) to 0.82 (ss_cold) |
+| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.79 and 0.82 at the slow corners; 2.30 at tt and up to 3.20 at the fast corners, not met |
+| VCO band margins | 238, 420, 380, 840 MHz | met at every corner (233.4 MHz at ff_cold, 855.5 MHz at ss_cold) |
+| vco_duty at the clk pin | 45 to 55% | 49.7 (ff_hot) to 50.9% (ss_hot) |
 | idle_current on vctrl, every corner | within 20 nA | -6.57 nA (ff_hot) to 0.13 nA |
 | idle_current_samples, tt | within 20 nA | -0.03 to 0.06 nA over 20 samples in each band |
 | balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
 | pump_start, cpstart bench | at most 200 ns | 0.2 to 35.4 ns |
 | divider_maximum, divmax bench, extracted | at least 1000 MHz | 1200 MHz at tt and the fast corners; at ss_cold and ss_hot N=2, 3 and 13 miscount at 1000 MHz, not met |
+| vco_ceiling, ceiling bench, extracted divider | within 0.01 periods at 1.05 times the VCO at full control | met at tt (1340.0 MHz), ff_cold (1787.0 MHz) and ff_hot (1631.9 MHz); at ss_cold (937.5 MHz) and ss_hot (956.3 MHz) the divider gives too few frame edges, not met |
 
 The lock bench also prints the pump current and Kvco at its lock point. Its
-pump run gives 12.03 and 12.01 uA up and down at tt, 24.21 and 24.16 uA at
-N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased while en is low. N=32 in the
+pump run gives 12.04 and 12.01 uA up and down at tt, 24.19 and 24.15 uA at
+N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased
+while en is low. At N=32 at tt its Kvco at the lock point is 2.48 GHz/V. N=32 in the
 high band from enable with vctrl at its preset settles in 1.62 us at
 ss_cold and 1.50 us at ss_hot, with peaks of 897.4 and 910.4 MHz (enable
 bench, extracted divider, `signoff sim signoff/budiv.toml enable` at each
 corner, run by hand, partly beside the CI run). Why the high band's Kvco, the
-VCO's duty and the divider maximum are still open, and what was tried, is
+divider maximum and the VCO ceiling are still open, and what was tried, is
 in `doc/notes.rst`. The faults found in the plan and in the landings, and
 the test that covers each, are in `doc/design_review.rst`.
 
@@ -189,21 +191,24 @@ Run times
 ---------
 
 The CI run on a clean clone of this landing (`.ci/run` with an empty HOME)
-took 3366 s, 56.1 minutes, and ended SIGNOFF OPEN on both configurations
-with exit 0. `signoff/budiv_div.toml` took about 10 minutes beside the
-other. The plan asks for 40 minutes, and for 25 minutes for the longest
-bench, and neither is met. The longest bench is the lock bench, whose six
-runs all start at once and took 28 to 38 minutes each, the longest the
-N=32 run at tt. Alone at tt that run takes 34.7 minutes on the extracted
-divider and 30.6 minutes on the divider's schematic (`signoff sim ... lock`).
+took 3617 s, 60.3 minutes, with exit 0. `signoff/budiv_div.toml` ended
+SIGNOFF PASS after about 9 minutes, and `signoff/budiv.toml` SIGNOFF OPEN,
+its spec check taking 58.1 minutes. For its first 50 minutes the ratio
+sweep and the enable bench shared the machine with it, two to six runs at
+a time, so its times are longer than those of a machine of its own. The
+plan asks for 40 minutes, and for 25 minutes for the longest bench, and
+neither is met. The longest bench is the lock bench, whose six runs all
+start at once and took 33 to 44 minutes each, the longest the N=32 run at
+tt. Alone at tt that run takes 34.7 minutes on the extracted divider
+(`signoff sim ... lock`).
 
-Since the previous landing's 75-minute CI run the lock bench's closed loop
-runs 56 reference cycles instead of 64, checked on cut runs, and the
-divider bench takes a 20 ps step instead of 5 ps.
-Tying the control words to the rails, a 20 ps step on the vco bench and a
-250 ps step on the cp bench were tried and rejected. Each trial and its
-check is in `doc/notes.rst` under "Run time". The time stands in
-`signoff/pending` under ci_time.
+Since the 75-minute CI run of an earlier landing the lock bench's closed
+loop runs 56 reference cycles instead of 64, checked on cut runs, and the
+divider bench takes a 20 ps step instead of 5 ps. Tying the control words
+to the rails, trapezoidal integration in the lock bench, a 20 ps step on
+the vco bench and a 250 ps step on the cp bench were tried and rejected.
+Each trial and its check is in `doc/notes.rst` under "Run time". The time
+stands in `signoff/pending` under ci_time.
 
 Pins
 ----
