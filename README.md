@@ -108,7 +108,11 @@ by 26.55 um) and 1206 fF of wiring. It has no DRC error in the kit's deck,
 passes `make rules` and matches the schematic in LVS, and both
 configurations simulate the divider from its extracted netlist wherever a
 bench uses it. The schematic carries no estimated wire loads for the
-divider any more.
+divider any more, and on its own it gives no second frame edge at ss_cold
+at N=5 and above, because the first flop's x node needs the 6 fF of
+wiring that the drawing gives it (doc/notes.rst, "First flop lifted on the
+schematic at ss_cold"). Only the extracted netlist counts every locked
+ratio, so `--schematic` runs of the divider do not stand for it.
 
 On the extracted netlist the divider counts N=2, 3, 9, 10 and 63 at
 850 MHz within 1.41e-04 periods at tt, ss_hot, ss_cold and ff_cold, with
@@ -280,6 +284,8 @@ Benches
 | loops | deck | pm_deg and dc_gain_db of the pump's current balancer (Tian's injection) |
 | startup | deck | start_ns from en |
 | divider | deck | ratio_error, duty_pct, reset_ps at 850 MHz |
+| divider (`signoff/budiv_div.toml`) | deck, `benches/divider_alone.sp` | the same figures for the drawn divider alone, with its words from sources checked against the RTL and its neighbours' input capacitance as loads |
+| ceiling | `python3 -m budiv.ceiling` around ngspice | vco_ceiling_mhz with vctrl at vdd in the high band, and ceiling_error, the count error farthest from zero at N=2, 3 and 13 with the divider bench clocked 5% above it |
 | divmax | deck | fmax_mhz, the highest of 1000, 1100 and 1200 MHz up to which the divider counts N=2, 3 and 13 |
 | enable | `python3 -m budiv.enable` around ngspice | lock_from_enable_us and peak_mhz from enable with vctrl at its preset, recorded, not a row |
 
