@@ -61,6 +61,28 @@ def settle_cycles(reference_edges, vco_edges, ratio, window=WINDOW_CYCLES, toler
     return int(first + window)
 
 
+def cycle_error(reference_edges, vco_edges, ratio, cycles=16):
+    """Largest error of the mean VCO period inside one reference cycle, over the last `cycles` cycles, as a
+    fraction. A period-two oscillation at half the reference frequency passes the eight-cycle mean but not this."""
+    reference_edges = np.asarray(reference_edges, float)
+    if reference_edges.size < cycles + 1:
+        raise WaveformError(f"{reference_edges.size} reference edges, fewer than {cycles} cycles")
+    reference_period = (reference_edges[-1] - reference_edges[0]) / (reference_edges.size - 1)
+    periods = window_periods(reference_edges[-1 - cycles:], vco_edges, window=1)
+    return float(np.max(np.abs(periods * ratio / reference_period - 1)))
+
+
+def start_sign(text):
+    """The start's side of the locked voltage: 1 above, -1 below."""
+    try:
+        sign = int(float(text))
+    except ValueError:
+        raise WaveformError(f"start is 1 or -1, not {text!r}") from None
+    if sign not in (1, -1):
+        raise WaveformError(f"start is 1 or -1, not {text!r}")
+    return sign
+
+
 def locked_slice(time, reference_edges, cycles):
     """The samples of the last `cycles` reference cycles."""
     start = reference_edges[-1 - cycles]
@@ -280,11 +302,13 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     ratio, band = int(float(os.environ["SIGNOFF_RATIO"])), int(float(os.environ["SIGNOFF_BAND"]))
+    # The locked rows start above the locked voltage, and rows of the project's own start below with start=-1
+    sign = start_sign(os.environ.get("SIGNOFF_START", "1"))
     pll = Path(__file__).resolve().parent.parent / "spice" / "budiv_pll.spice"
 
     # LOCK POINT
     vlock, kvco = find_lock_point(folder, header, netlist, vdd, ratio, band)
-    vstart = vlock + START_OFFSET_V
+    vstart = vlock + sign * START_OFFSET_V
     up, down = pump_current(folder, header, netlist, vdd, band, vlock)
     print(f"kvco_ghz_v = {kvco / 1e9:.4f}")
     print(f"icp_up_ua = {up * 1e6:.3f}")
@@ -317,6 +341,7 @@ def main():
     print(f"settle_cycles = {settled if settled is not None else 'nan'}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"ripple_mv = {ripple(control, locked_slice(time, reference_edges, 8)) * 1e3:.3f}")
+    print(f"cycle_error_pct = {cycle_error(reference_edges, vco_edges, ratio) * 100:.4f}")
     frame_edges = crossings(time, frame, vdd / 2, "rise")
     print(f"start_phase_ps = {(frame_edges[0] - reference_edges[0]) * 1e12:.1f}")
     print(f"start_control_v = {float(np.interp(reference_edges[0], time, control)):.5f}")

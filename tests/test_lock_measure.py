@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from budiv.lock import (average_power, bracket, lock_point, locked_slice, ripple, settle_cycles, step_frequencies,
-                        window_mean, window_periods)
+from budiv.lock import (average_power, bracket, cycle_error, lock_point, locked_slice, ripple, settle_cycles, start_sign,
+                        step_frequencies, window_mean, window_periods)
 from budiv.enable import peak_frequency
 from budiv.waveform import WaveformError
 
@@ -157,3 +157,37 @@ def test_peak_frequency_finds_the_fastest_run():
 def test_peak_frequency_needs_edges():
     with pytest.raises(ValueError):
         peak_frequency(np.arange(5) * 1e-9)
+
+
+# SINGLE-CYCLE ERROR
+
+def test_alternating_error_passes_the_mean_but_not_the_cycle_error():
+    errors = {c: (0.2 if c % 2 else -0.2) for c in range(66)}
+    reference, vco = edges(16, errors)
+    assert cycle_error(reference, vco, 16) == pytest.approx(0.2, rel=0.05)
+    assert np.max(np.abs(window_periods(reference, vco) * 16 / REFERENCE - 1)) < 0.2 / 4
+
+
+def test_cycle_error_takes_the_largest_of_either_sign():
+    for first, second in ((0.01, -0.03), (-0.03, 0.01)):
+        reference, vco = edges(12, {55: first, 60: second})
+        assert cycle_error(reference, vco, 12) == pytest.approx(0.03, rel=0.05)
+
+
+def test_cycle_error_looks_at_the_last_cycles_only():
+    reference, vco = edges(12, {10: 0.05, 62: 0.002})
+    assert cycle_error(reference, vco, 12) == pytest.approx(0.002, rel=0.05)
+    assert cycle_error(reference, vco, 12, cycles=60) == pytest.approx(0.05, rel=0.05)
+
+
+def test_cycle_error_needs_enough_cycles():
+    with pytest.raises(WaveformError):
+        cycle_error(np.arange(10) * REFERENCE, np.arange(400) * 1e-9, 12)
+
+
+def test_start_sign():
+    assert start_sign("1") == 1
+    assert start_sign("-1.0") == -1
+    for text in ("0", "2", "below", ""):
+        with pytest.raises(WaveformError):
+            start_sign(text)
