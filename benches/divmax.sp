@@ -24,9 +24,13 @@ rr2 r2src ratio2 1k
 rr3 r3src ratio3 1k
 rr4 r4src ratio4 1k
 rr5 r5src ratio5 1k
+* band only sets the filter's units, which these nets would switch in the macro
+vband bandsrc 0 0
+rband bandsrc band 1k
 xctrl vdd 0 ratio0 ratio1 ratio2 ratio3 ratio4 ratio5
 + match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7
-+ match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 budiv_ctrl
++ match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7
++ band unit2 unit3 unit4 unit5 budiv_ctrl
 
 * INPUT CLOCK
 * as in the divider bench, 100 ps edges through 50 Ohm into two inverters sized as the VCO's output buffer

@@ -27,7 +27,14 @@ rdn dn0 dn 50
 vdnb dnb0 0 {vdd}
 rdnb dnb0 dnb 50
 vvc out 0 {vctrl}
-xlf out 0 budiv_lf
+* the filter with the larger unit count of each band, 3 in the low band and 6 in the high band
+vu2 u2src 0 {vdd}
+ru2 u2src unit2 1k
+vu3 u3src 0 {band*vdd}
+ru3 u3src unit3 1k
+ru4 u3src unit4 1k
+ru5 u3src unit5 1k
+xlf out 0 unit2 unit3 unit4 unit5 budiv_lf
 
 * BALANCER LOOP OPENED AT VBAL
 * The balancer is the macro's only feedback amplifier loop. budiv_bias is open mirrors,

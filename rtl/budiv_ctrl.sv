@@ -1,8 +1,10 @@
-// Match words of the 50%-duty feedback divider, formed from the programmed ratio.
+// Match words of the 50%-duty feedback divider and the loop filter's unit count, formed from ratio and band.
 module budiv_ctrl (
     input  logic [5:0] ratio,
     output logic [7:0] match_hi,
-    output logic [7:0] match_lo
+    output logic [7:0] match_lo,
+    input  logic       band,
+    output logic [5:2] unit
 );
 
     logic [5:0] ratio_clamped;
@@ -30,5 +32,21 @@ module budiv_ctrl (
 
     assign match_hi = match_word(word_hi);
     assign match_lo = match_word(word_lo);
+
+    // Units 0 and 1 are always in use, so K stays in its window as it falls with N in each band
+    function automatic logic [2:0] unit_count(input logic high_band, input logic [5:0] n);
+        if (high_band)
+            unit_count = (n <= 6'd21) ? 3'd6 : 3'd4;
+        else
+            unit_count = (n <= 6'd11) ? 3'd3 : 3'd2;
+    endfunction
+
+    logic [2:0] units;
+    assign units = unit_count(band, ratio_clamped);
+
+    assign unit[2] = units >= 3'd3;
+    assign unit[3] = units >= 3'd4;
+    assign unit[4] = units >= 3'd6;
+    assign unit[5] = units >= 3'd6;
 
 endmodule

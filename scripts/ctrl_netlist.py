@@ -18,10 +18,13 @@ def kit_ports(path):
 def net_names(module):
     names = {}
     for port, entry in module["ports"].items():
-        for index, bit in enumerate(entry["bits"]):
+        width = len(entry["bits"])
+        for position, bit in enumerate(entry["bits"]):
+            # Yosys lists bits from the lowest, and a port such as unit[5:2] starts at its offset
+            index = entry.get("offset", 0) + (width - 1 - position if entry.get("upto") else position)
             if bit in names:
                 raise SystemExit(f"ports {names[bit]} and {port}{index} are one net; insert a buffer")
-            name = f"{port}{index}" if len(entry["bits"]) > 1 else port
+            name = f"{port}{index}" if width > 1 else port
             names[bit] = re.sub(r"\[(\d+)\]$", r"\1", name)
     return names
 

@@ -54,19 +54,28 @@ def deck_words(section, folder):
     return words
 
 
-def logic_words(folder):
-    """Match words of the control logic at every ratio, from its RTL in Icarus."""
+def logic_outputs(folder, rtl=RTL, bench=BENCH):
+    """Match words and filter units of the control logic at every ratio in both bands, from its RTL in Icarus."""
     program = folder / "ctrl_words.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(RTL), str(BENCH)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(rtl), str(bench)], check=True)
     run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, check=True)
-    words = {}
+    words, units = {}, {}
     for line in run.stdout.splitlines():
-        match = re.fullmatch(r"(\d+) ([01]{8}) ([01]{8})", line.strip())
+        match = re.fullmatch(r"([01]) (\d+) ([01]{8}) ([01]{8}) ([01]{4})", line.strip())
         if match:
-            words[int(match[1])] = (match[2], match[3])
-    if sorted(words) != list(range(64)):
-        raise WordError(f"the logic printed words for {len(words)} of 64 ratios")
-    return words
+            band, ratio = int(match[1]), int(match[2])
+            if band == 0:
+                words[ratio] = (match[3], match[4])
+            elif words.get(ratio) != (match[3], match[4]):
+                raise WordError(f"the match words at ratio {ratio} change with band")
+            units[band, ratio] = match[5]
+    if sorted(words) != list(range(64)) or len(units) != 128:
+        raise WordError(f"the logic printed words for {len(words)} of 64 ratios and units for {len(units)} of 128")
+    return words, units
+
+
+def logic_words(folder):
+    return logic_outputs(folder)[0]
 
 
 def differences(deck, logic):
@@ -82,10 +91,15 @@ def caught(section, folder, logic):
 
 
 @pytest.fixture(scope="module")
-def logic(tmp_path_factory):
+def outputs(tmp_path_factory):
     for tool in ("iverilog", "vvp", "ngspice"):
         assert shutil.which(tool), f"missing tool: {tool}"
-    return logic_words(tmp_path_factory.mktemp("logic"))
+    return logic_outputs(tmp_path_factory.mktemp("logic"))
+
+
+@pytest.fixture(scope="module")
+def logic(outputs):
+    return outputs[0]
 
 
 def test_deck_words_equal_logic(logic, tmp_path):
@@ -123,3 +137,62 @@ def test_garbled_source_fails(tmp_path):
     section = word_section(DECK.read_text()).replace("{vdd*(word_hi - 2*floor(word_hi/2))}", "{vdd*(word_hi - )}")
     with pytest.raises(WordError):
         deck_words(section, tmp_path)
+
+
+# FILTER UNITS
+
+def unit_count(band, ratio):
+    """Units in use from the plan's first table, at the clamped ratio."""
+    ratio = max(ratio, 2)
+    if band:
+        return 6 if ratio <= 21 else 4
+    return 3 if ratio <= 11 else 2
+
+
+def unit_pins(count):
+    """unit5 unit4 unit3 unit2, as the bench prints the vector; units 0 and 1 are always in use."""
+    return "".join("1" if count >= need else "0" for need in (6, 6, 4, 3))
+
+
+def unit_differences(units):
+    return [(band, ratio) for band in (0, 1) for ratio in range(64)
+            if units[band, ratio] != unit_pins(unit_count(band, ratio))]
+
+
+def test_units_equal_table(outputs):
+    assert unit_differences(outputs[1]) == []
+
+
+def test_known_units(outputs):
+    units = outputs[1]
+    assert [units[0, n] for n in (0, 11, 12, 63)] == ["0001", "0001", "0000", "0000"]
+    assert [units[1, n] for n in (0, 21, 22, 63)] == ["1111", "1111", "0011", "0011"]
+
+
+def test_table_counts():
+    assert [unit_count(0, n) for n in (0, 1, 2, 10, 11, 12, 16, 63)] == [3, 3, 3, 3, 3, 2, 2, 2]
+    assert [unit_count(1, n) for n in (0, 16, 21, 22, 32, 63)] == [6, 6, 6, 4, 4, 4]
+    assert [unit_pins(n) for n in (2, 3, 4, 6)] == ["0000", "0001", "0011", "1111"]
+
+
+@pytest.mark.parametrize("old, new", [("(n <= 6'd21) ? 3'd6 : 3'd4", "(n <= 6'd20) ? 3'd6 : 3'd4"),
+                                      ("(n <= 6'd11) ? 3'd3 : 3'd2", "(n <= 6'd11) ? 3'd3 : 3'd3"),
+                                      ("unit_count(band, ratio_clamped)", "unit_count(~band, ratio_clamped)"),
+                                      ("assign unit[4] = units >= 3'd6", "assign unit[4] = units >= 3'd4")])
+def test_wrong_count_is_found(tmp_path, old, new):
+    text = RTL.read_text()
+    assert old in text
+    wrong = tmp_path / "budiv_ctrl.sv"
+    wrong.write_text(text.replace(old, new))
+    assert unit_differences(logic_outputs(tmp_path, wrong)[1])
+
+
+@pytest.mark.parametrize("old, new", [(' %b", b, r', '", b, r'), ("for (int b = 0; b < 2; b++)", "for (int b = 0; b < 1; b++)"),
+                                      ("r < 64", "r < 63")])
+def test_missing_outputs_fail(tmp_path, old, new):
+    text = BENCH.read_text()
+    assert old in text
+    bench = tmp_path / "tb.sv"
+    bench.write_text(text.replace(old, new))
+    with pytest.raises(WordError):
+        logic_outputs(tmp_path, bench=bench)
