@@ -233,6 +233,10 @@ def pump_deck(header, netlist, vdd, band, vcontrol, output):
         ".endc", ".end", ""])
 
 
+# Every unit's C1 starts at the same voltage as vctrl, the unused ones too, since they follow vctrl through R
+FILTER_NODES = ("xdut.vctrl",) + tuple(f"xdut.xlf.xu{unit}.vz" for unit in range(6))
+
+
 def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, output="lock.txt"):
     reference_delay = first_edge - 50e-12
     return "\n".join([
@@ -242,7 +246,7 @@ def lock_deck(header, netlist, pll, vdd, ratio, band, vstart, first_edge, stop, 
         "xdut vdd vss ref ibias en band ratio0 ratio1 ratio2 ratio3 ratio4 ratio5 clk frame budiv_pll",
         "cclk clk 0 50f", "cframe frame 0 20f",
         # with no start voltage the loop starts from the preset that en low leaves on the filter
-        *([f".ic v(xdut.vctrl)={vstart:.6f} v(xdut.xlf.vz)={vstart:.6f}"] if vstart is not None else []),
+        *([".ic " + " ".join(f"v({node})={vstart:.6f}" for node in FILTER_NODES)] if vstart is not None else []),
         ".save v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)",
         ".control", "set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop}",
         f"wrdata {output} v(ref) v(frame) v(xdut.clk_vco) v(xdut.vctrl) v(ibias) i(vdd)", ".endc", ".end", ""])
