@@ -96,8 +96,13 @@ class Vco:
         self.frequency = np.asarray(self.frequency, float)
         order = np.argsort(self.control)
         self.control, self.frequency = self.control[order], self.frequency[order]
-        if self.control.size < 3 or np.any(np.diff(self.frequency) <= 0) or not np.all(np.isfinite(self.frequency)):
+        if self.control.size < 3 or not np.all(np.isfinite(self.frequency)) or np.any(np.diff(self.control) <= 0) \
+                or self.frequency[-1] <= self.frequency[0] or self.frequency[0] <= 0:
             raise ModelError("the VCO curve needs three or more points of rising frequency")
+        # Below its knee the ring runs on its floor current, where a measured point can lie a little under the
+        # one before it. The curve is taken flat there, rising by 1 Hz a point so that it stays one to one.
+        floor = np.maximum.accumulate(self.frequency)
+        self.frequency = floor + np.cumsum(np.r_[0.0, np.diff(floor) <= 0])
         self.curve = PchipInterpolator(self.control, self.frequency, extrapolate=False)
         self.slopes = self.curve.derivative()(self.control[[0, -1]])
 

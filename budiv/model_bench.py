@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from budiv.lock import SHUNT, START_NS, SETTLE_NS, ngspice, settle_cycles, staircase, step_frequencies
+from budiv.lock import SHUNT, START_NS, SETTLE_NS, ngspice, settle_cycles, step_frequencies
 from budiv.model import (BAND_HZ, REFERENCE_HZ, Filter, ModelError, Noise, Parameters, Pump, Unit, Vco,
                          band_rows, continuous_margin, lock_from_enable, locked_period_jitter, loop_at,
                          random_period_jitter, unit_count, worst)
@@ -16,6 +16,8 @@ from budiv.waveform import WaveformError, crossings, read_wrdata
 PUMP_LEVELS = (0.15, 1.0, 0.05)
 VCO_LEVELS = np.round(np.arange(0.20, 0.901, 0.05), 3)
 VCO_PERIODS = 12
+# near the knee the converter runs on little current and settles slowly after a step
+CURVE_SETTLE_NS = 15.0
 # the first reference edge of the lock from enable, as in the enable bench
 FIRST_REFERENCE_S = 20e-9
 ALIGNED_STOP_NS = 410
@@ -125,8 +127,17 @@ def pump_deck(header, netlist, vdd, band):
     lines += ["XMLV3 ib_vco3 ib_vco3 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u",
               held("p_up", 0), held("p_upb", 1), held("p_dn", 0), held("p_dnb", 1),
               "xcpp vdd vss p_up p_upb p_dn p_dnb band enl ib_cp3 outp budiv_cp", "cpreset outp 0 1p"]
+    # DIVIDER INPUT
+    # held in reset by en low
+    lines += [instance(netlist, "budiv_ctrl", "xctrl", {"band": "band", **{f"ratio{i}": "losrc" for i in range(6)}}),
+              DIVIDER.replace("clk_vco en", "dclk enl"), "cframe frame 0 20f",
+              "vdclk dclk 0 dc 0 ac 1"]
     lines += ["vsweep sweep 0 0.5", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vsweep {low} {high} {step}", f"wrdata {PREFIX}pump.txt v(sweep) i(vmu) i(vmd) v(outp)", ".endc", ".end", ""]
+              f"dc vsweep {low} {high} {step}", f"wrdata {PREFIX}pump.txt v(sweep) i(vmu) i(vmd) v(outp)",
+              # the clock sits at a rail but for its edges, so the input is read at both rails
+              "alter vdclk dc=0", "ac lin 3 100meg 300meg", f"wrdata {PREFIX}divider_low.txt i(vdclk)",
+              f"alter vdclk dc={vdd:.4f}", "ac lin 3 100meg 300meg", f"wrdata {PREFIX}divider_high.txt i(vdclk)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -146,34 +157,67 @@ def aligned_deck(header, netlist, vdd, band, vcontrol):
     return "\n".join(lines)
 
 
-def vco_deck(header, netlist, vdd, ratio, band, control, stop, divider_stop):
-    """The VCO with its real loads and the divider, control driven by a staircase, started by en as in the loop.
-    The divider runs only until divider_stop, long enough for its first frame edge, and is then held in reset,
-    where its clock input still loads the VCO but its nodes are static, which shortens the run severalfold."""
-    ratio_nets = {f"ratio{i}": f"ratio{i}" for i in range(6)}
-    lines = head("VCO curve", header, netlist)
-    lines += ["vdd vdd 0 {:.4f}".format(vdd), "vss vss 0 0", "iib 0 ibias dc 20u",
-              f"vband bandsrc 0 {vdd * band:.4f}", "rband bandsrc band 1k",
-              f"ven ensrc 0 pwl(0 0 0.1n {vdd:.4f})", "ren ensrc en 50",
-              f"vendiv endivsrc 0 pwl(0 0 0.1n {vdd:.4f} {divider_stop * 1e9:.4g}n {vdd:.4f} {divider_stop * 1e9 + 0.1:.4g}n 0)",
-              "rendiv endivsrc endiv 50"]
+def staircase(levels, dwell_ns, settle_ns):
+    """PWL source of control levels, each held for its dwell after a 1 ns ramp, and each level's measuring
+    window from settle_ns after its ramp."""
+    points, windows, t = [f"0 {levels[0]}"], [], 0.0
+    for k, (level, dwell) in enumerate(zip(levels, dwell_ns)):
+        if k:
+            points.append(f"{t + 1:.4g}n {level}")
+            t += 1
+        windows.append(((t + settle_ns) * 1e-9, (t + dwell) * 1e-9))
+        t += dwell
+        points.append(f"{t:.4g}n {level}")
+    return "pwl(" + " ".join(points) + ")", windows, t * 1e-9
+
+
+def loop_stimulus(vdd, ratio, band):
+    lines = ["vdd vdd 0 {:.4f}".format(vdd), "vss vss 0 0", "iib 0 ibias dc 20u",
+             f"vband bandsrc 0 {vdd * band:.4f}", "rband bandsrc band 1k",
+             f"ven ensrc 0 pwl(0 0 0.1n {vdd:.4f})", "ren ensrc en 50"]
     for i in range(6):
         lines += [f"vratio{i} ratiosrc{i} 0 {vdd * ((ratio >> i) & 1):.4f}", f"rratio{i} ratiosrc{i} ratio{i} 1k"]
-    lines += ["vreflow ref 0 0", f"vcontrol vctrl 0 {control}",
-              "xbias vdd vss ibias en ib_cp ib_vco budiv_bias",
-              instance(netlist, "budiv_ctrl", "xctrl", {"band": "band", **ratio_nets}),
-              "xvco vdd vss vctrl band en ib_vco clk_vco budiv_vco",
-              "xdiv vdd vss clk_vco endiv match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7"
-              " match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 frame budiv_div",
+    return lines
+
+
+def control_logic(netlist):
+    return instance(netlist, "budiv_ctrl", "xctrl", {"band": "band"})
+
+
+DIVIDER = ("xdiv vdd vss clk_vco en match_hi0 match_hi1 match_hi2 match_hi3 match_hi4 match_hi5 match_hi6 match_hi7"
+           " match_lo0 match_lo1 match_lo2 match_lo3 match_lo4 match_lo5 match_lo6 match_lo7 frame budiv_div")
+
+
+def start_deck(header, netlist, vdd, ratio, band, preset, stop):
+    """The VCO, divider and detector started by en with the control at its preset and ref held low, as the
+    loop starts from enable until the first reference edge."""
+    lines = head("VCO start", header, netlist) + loop_stimulus(vdd, ratio, band)
+    lines += ["vreflow ref 0 0", f"vcontrol vctrl 0 {preset:.5f}",
+              "xbias vdd vss ibias en ib_cp ib_vco budiv_bias", control_logic(netlist),
+              "xvco vdd vss vctrl band en ib_vco clk_vco budiv_vco", DIVIDER,
               "xpfd vdd vss ref frame en up upb dn dnb budiv_pfd",
-              "xclkbuf vdd vss clk_vco en clk budiv_clkbuf",
-              "cclk clk 0 50f", "cframe frame 0 20f",
-              # the pump's switch gates load the detector
+              "xclkbuf vdd vss clk_vco en clk budiv_clkbuf", "cclk clk 0 50f",
               "xcp vdd vss up upb dn dnb band en ib_cp vcp budiv_cp", "vcp vcp 0 0.5",
-              ".option reltol=1e-3 klu",
-              ".save v(clk_vco) v(frame)",
+              ".option reltol=1e-3 klu", ".save v(clk_vco) v(frame)",
               ".control", "set wr_singlescale", "set wr_vecnames", f"tran 40p {stop:.6g}",
-              f"wrdata {PREFIX}vco.txt v(clk_vco) v(frame)", ".endc", ".end", ""]
+              f"wrdata {PREFIX}start.txt v(clk_vco) v(frame)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def curve_deck(header, netlist, vdd, band, control, stop, divider_input):
+    """The VCO with the clk pin buffer and the divider's clock input as loads, control driven by a staircase.
+    The divider itself is a capacitor, its input capacitance from the pump run, since running it made this
+    the longest run by far."""
+    lines = head("VCO curve", header, netlist) + loop_stimulus(vdd, 0, band)
+    lines += [f"vcontrol vctrl 0 {control}",
+              "xbias vdd vss ibias en ib_cp ib_vco budiv_bias",
+              "XMNCP ib_cp ib_cp vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+              "xvco vdd vss vctrl band en ib_vco clk_vco budiv_vco",
+              f"cdiv clk_vco 0 {divider_input:.4g}",
+              "xclkbuf vdd vss clk_vco en clk budiv_clkbuf", "cclk clk 0 50f",
+              ".option reltol=1e-3 klu", ".save v(clk_vco)",
+              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 40p {stop:.6g}",
+              f"wrdata {PREFIX}curve.txt v(clk_vco)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -240,28 +284,37 @@ class Runs:
         up = -up
         if np.any(up <= 0) or np.any(down <= 0):
             raise BlockError("a pump current is not positive over the sweep")
-        return level, up, down, float(np.median(preset))
+        inputs = []
+        for level in ("low", "high"):
+            frequency, (current,) = read_complex(self.folder / f"{PREFIX}divider_{level}.txt", ["i(vdclk)"])
+            inputs.append(np.median(-current.imag / (2 * np.pi * frequency)))
+        divider_input = float(np.mean(inputs))
+        if not 1e-15 < divider_input < 200e-15:
+            raise BlockError(f"divider input of {divider_input * 1e15:.1f} fF")
+        return level, up, down, float(np.median(preset)), divider_input
 
     def aligned(self, band, vcontrol):
         self.run("aligned", aligned_deck(self.header, self.netlist, self.vdd, band, vcontrol))
         time_s, (up, down, current) = read_wrdata(self.folder / f"{PREFIX}aligned.txt", ["v(up)", "v(dn)", "i(vout)"])
         return aligned_figures(time_s, up, down, current, self.vdd)
 
-    def vco(self, ratio, band, preset):
-        levels = [round(preset, 4)] + list(VCO_LEVELS)
-        dwell = [SETTLE_NS + VCO_PERIODS / BAND_HZ[band][0] * 1e9 * 1.6 for _ in levels]
+    def vco(self, ratio, band, preset, divider_input):
+        """The VCO's curve over the staircase, and from enable its first edge and its phase at the first frame edge."""
+        stop = (START_NS + SETTLE_NS) * 1e-9 + (ratio / 2 + 4) / BAND_HZ[band][0]
+        self.run("start", start_deck(self.header, self.netlist, self.vdd, ratio, band, preset, stop))
+        time_s, (clock, frame) = read_wrdata(self.folder / f"{PREFIX}start.txt", ["v(clk_vco)", "v(frame)"])
+        start, frame_phase = start_figures(crossings(time_s, clock, self.vdd / 2, "rise"),
+                                           crossings(time_s, clock, self.vdd / 2, "fall"),
+                                           crossings(time_s, frame, self.vdd / 2, "rise"))
+
+        levels = list(VCO_LEVELS)
+        dwell = [CURVE_SETTLE_NS + VCO_PERIODS / BAND_HZ[band][0] * 1e9 for _ in levels]
         dwell[0] += START_NS
-        control, windows, stop = staircase(levels, dwell)
-        self.run("vco", vco_deck(self.header, self.netlist, self.vdd, ratio, band, control, stop, windows[0][1]))
-        time_s, (clock, frame) = read_wrdata(self.folder / f"{PREFIX}vco.txt", ["v(clk_vco)", "v(frame)"])
-        vco_edges = crossings(time_s, clock, self.vdd / 2, "rise")
-        frame_edges = crossings(time_s, frame, self.vdd / 2, "rise")
-        frequencies = step_frequencies(vco_edges, windows)
-        start, frame_phase = start_figures(vco_edges, frame_edges)
-        # the preset's own level joins the curve unless it lies on a staircase level
-        keep = [0] if min(abs(levels[0] - v) for v in levels[1:]) > 0.005 else []
-        keep += list(range(1, len(levels)))
-        return np.array(levels)[keep], frequencies[keep], start, frame_phase
+        control, windows, stop = staircase(levels, dwell, CURVE_SETTLE_NS)
+        self.run("curve", curve_deck(self.header, self.netlist, self.vdd, band, control, stop, divider_input))
+        time_s, (clock,) = read_wrdata(self.folder / f"{PREFIX}curve.txt", ["v(clk_vco)"])
+        frequencies = step_frequencies(crossings(time_s, clock, self.vdd / 2, "rise"), windows)
+        return np.array(levels), frequencies, start, frame_phase
 
     def filter(self, band, vcontrol):
         self.run("filter", filter_deck(self.header, self.netlist, self.vdd, band, vcontrol))
@@ -274,12 +327,17 @@ class Runs:
         frequency, (vco_input, vco_output) = read_wrdata(self.folder / f"{PREFIX}vco_noise.txt",
                                                          ["inoise_spectrum", "onoise_spectrum"])
         pump_frequency, (pump_output,) = read_wrdata(self.folder / f"{PREFIX}pump_noise.txt", ["onoise_spectrum"])
-        if pump_frequency.shape != frequency.shape or np.any(vco_input <= 0) or np.any(pump_output <= 0):
+        if pump_frequency.shape != frequency.shape or np.any(vco_input <= 0) or np.any(vco_output <= 0) \
+                or np.any(pump_output <= 0):
             raise BlockError("noise spectra missing or not positive")
+        # The converter's noise reaches the ring through its own bandwidth, so it is read at the starving bias
+        # and referred to vctrl by the low-frequency gain. Its input-referred noise keeps rising above that
+        # bandwidth, where none of it reaches the ring.
+        gain = vco_output[0] / vco_input[0]
         log = (self.folder / f"{PREFIX}noise.log").read_text()
         rppd_noise(read_totals(log, "SUMMARY VCO"), ["xvco.xrda", "xvco.xry"])
         rppd_noise(read_totals(log, "SUMMARY PUMP"), ["xcp.xcore.xrz"])
-        return frequency, vco_input ** 2, pump_output ** 2
+        return frequency, (vco_output / gain) ** 2, pump_output ** 2
 
 
 def aligned_figures(time_s, up, down, current, vdd, period=1 / REFERENCE_HZ):
@@ -311,15 +369,15 @@ def aligned_figures(time_s, up, down, current, vdd, period=1 / REFERENCE_HZ):
     return charge, reset, idle
 
 
-def start_figures(vco_edges, frame_edges):
-    """First VCO edge after enable, and the VCO's phase in periods at the first frame edge."""
-    if vco_edges.size < 4 or frame_edges.size < 1:
+def start_figures(rises, falls, frame_edges):
+    """First VCO rising edge after enable, and the VCO's phase in periods at the first frame edge. The clock
+    leaves its held level with a rise at enable itself, so the ring's edges count from its first fall."""
+    if falls.size < 1 or frame_edges.size < 1:
         raise BlockError("the VCO or the divider did not start")
-    count = np.arange(vco_edges.size)
-    first_frame = frame_edges[0]
-    if not vco_edges[0] < first_frame < vco_edges[-1]:
+    rises = rises[rises > falls[0]]
+    if rises.size < 4 or not rises[0] < frame_edges[0] < rises[-1]:
         raise BlockError("the first frame edge lies outside the VCO's edges")
-    return float(vco_edges[0]), float(np.interp(first_frame, vco_edges, count))
+    return float(rises[0]), float(np.interp(frame_edges[0], rises, np.arange(rises.size)))
 
 
 # FILTER FIT
@@ -383,8 +441,8 @@ def fit_filter(frequency, fixed, on, off, whole, load, bias_ohm=1e9):
 def measure(folder, header, netlist, vdd, ratio, band, noise=True):
     """Every block run at this corner, and the parameter set they give."""
     runs = Runs(folder, header, netlist, vdd)
-    control, up, down, preset = runs.pump(band)
-    levels, frequencies, start, frame_phase = runs.vco(ratio, band, preset)
+    control, up, down, preset, divider_input = runs.pump(band)
+    levels, frequencies, start, frame_phase = runs.vco(ratio, band, preset, divider_input)
     vco = Vco(levels, frequencies, start=start, frame_phase=frame_phase)
     vlock, _ = vco.lock_point(ratio * REFERENCE_HZ)
     charge, reset, idle = runs.aligned(band, vlock)
@@ -395,7 +453,7 @@ def measure(folder, header, netlist, vdd, ratio, band, noise=True):
         frequency, vco_input, pump_output = runs.noise(band, vlock)
         spectra = Noise(frequency, vco_input, pump_output, reset * REFERENCE_HZ)
     parameters = Parameters(pump, vco, filter, preset, spectra)
-    return parameters, runs, {"trunk": trunk, "inputs": inputs, "vlock": vlock}
+    return parameters, runs, {"trunk": trunk, "inputs": inputs, "vlock": vlock, "divider_input": divider_input}
 
 
 def model_settle_cycles(parameters, ratio, band, first_reference, first_frame, start_voltage, stop):
@@ -417,10 +475,17 @@ def main():
         parameters, runs, extra = measure(folder, header, netlist, vdd, ratio, band)
     except (ModelError, WaveformError) as error:
         raise SystemExit(f"block run: {error}")
-    p = parameters
     for name, seconds in runs.seconds.items():
         print(f"run_{name}_s = {seconds:.1f}")
+    try:
+        report(parameters, extra, ratio, band)
+    except (ModelError, WaveformError) as error:
+        raise SystemExit(f"loop model: {error}")
+    return 0
 
+
+def report(p, extra, ratio, band):
+    """Every figure of the model bench."""
     # PARAMETERS
     vlock = extra["vlock"]
     up, down = p.pump.currents(vlock)
@@ -433,7 +498,7 @@ def main():
     print(f"preset_v = {p.preset:.4f}")
     print(f"vco_start_ns = {p.vco.start * 1e9:.2f}")
     print(f"frame_phase_periods = {p.vco.frame_phase:.3f}")
-    print("vco_curve_mhz = " + " ".join(f"{v:.3f}:{f / 1e6:.1f}" for v, f in zip(p.vco.control, p.vco.frequency)))
+    print("VCO curve, V and MHz: " + ", ".join(f"{v:.3f} {f / 1e6:.1f}" for v, f in zip(p.vco.control, p.vco.frequency)))
     print(f"r_unit_kohm = {fixed.r / 1e3:.3f}")
     print(f"c1_unit_pf = {fixed.c1 * 1e12:.4f}")
     print(f"c2_unit_ff = {fixed.c2 * 1e15:.2f}")
@@ -446,6 +511,7 @@ def main():
     print(f"c_bottom2_ff = {switched.c_bottom2 * 1e15:.3f}")
     print(f"c_vctrl_ff = {p.filter.c_vctrl * 1e15:.2f}")
     print(f"c_vctrl_inputs_ff = {extra['inputs'] * 1e15:.2f}")
+    print(f"divider_input_ff = {extra['divider_input'] * 1e15:.2f}")
 
     # LOOP AT THIS RATIO
     loop, _ = loop_at(p, ratio, band)
@@ -486,7 +552,6 @@ def main():
     print(f"jitter_ps = {np.hypot(random, deterministic) * 1e12:.4f}")
     print(f"jitter at {frequency_hz / 1e6:.0f} MHz is an estimate: rms period jitter, random part from .noise of the "
           "VCO's converter and the pump, deterministic part from the event-timed loop at lock, summed in quadrature")
-    return 0
 
 
 if __name__ == "__main__":

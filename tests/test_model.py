@@ -216,6 +216,14 @@ def test_vco_curve_lock_point_and_slope():
         vco.lock_point(900e6)
 
 
+def test_floor_of_the_curve_is_taken_flat():
+    control = np.array([0.2, 0.25, 0.3, 0.35])
+    vco = Vco(control, np.array([205.6e6, 205.1e6, 211.6e6, 227.0e6]))
+    assert np.all(np.diff(vco.frequency) > 0)
+    assert vco.frequency[1] == pytest.approx(205.6e6, abs=2)
+    assert vco.lock_point(220e6)[0] == pytest.approx(Vco(control[1:], np.array([205.6e6, 211.6e6, 227.0e6])).lock_point(220e6)[0], abs=0.01)
+
+
 def test_garbled_curves_fail():
     control = np.linspace(0.2, 0.9, 8)
     with pytest.raises(ModelError):
@@ -344,13 +352,16 @@ def test_aligned_figures_fail_without_pulses():
 
 def test_start_figures():
     vco_edges = 50e-9 + np.arange(40) / 300e6
-    start, phase = start_figures(vco_edges, np.array([vco_edges[6] + 0.5 / 300e6]))
+    falls = vco_edges - 0.5 / 300e6
+    start, phase = start_figures(np.r_[0.1e-9, vco_edges], falls, np.array([vco_edges[6] + 0.5 / 300e6]))
     assert start == pytest.approx(50e-9)
     assert phase == pytest.approx(6.5)
     with pytest.raises(BlockError):
-        start_figures(vco_edges, np.array([]))
+        start_figures(vco_edges, falls, np.array([]))
     with pytest.raises(BlockError):
-        start_figures(vco_edges[:2], np.array([60e-9]))
+        start_figures(vco_edges[:2], falls[:2], np.array([60e-9]))
+    with pytest.raises(BlockError):
+        start_figures(vco_edges, np.array([]), np.array([60e-9]))
 
 
 def test_instance_follows_the_netlist_ports(tmp_path):
