@@ -19,7 +19,7 @@ class ModelError(ValueError):
 # DECODE
 
 def unit_count(ratio, band):
-    """Filter units in use, as rtl/budiv_ctrl.sv decodes them from the clamped ratio and the band."""
+    """Filter units in use, as the control logic decodes them from the clamped ratio and the band."""
     ratio = max(int(ratio), 2)
     if band == 0:
         return 3 if ratio <= 11 else 2

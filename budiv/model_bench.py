@@ -8,8 +8,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from budiv.lock import SHUNT, START_NS, SETTLE_NS, ngspice, settle_cycles, step_frequencies
-from budiv.model import (BAND_HZ, REFERENCE_HZ, Filter, ModelError, Noise, Parameters, Pump, Unit, Vco,
-                         band_rows, continuous_margin, lock_from_enable, locked_period_jitter, loop_at,
+from budiv.model import (BAND_HZ, REFERENCE_HZ, EventLoop, Filter, ModelError, Noise, Parameters, Pump, Start,
+                         Unit, Vco, band_rows, continuous_margin, lock_from_enable, locked_period_jitter, loop_at,
                          random_period_jitter, unit_count, worst)
 from budiv.waveform import WaveformError, crossings, read_wrdata
 
@@ -285,8 +285,8 @@ class Runs:
         if np.any(up <= 0) or np.any(down <= 0):
             raise BlockError("a pump current is not positive over the sweep")
         inputs = []
-        for level in ("low", "high"):
-            frequency, (current,) = read_complex(self.folder / f"{PREFIX}divider_{level}.txt", ["i(vdclk)"])
+        for rail in ("low", "high"):
+            frequency, (current,) = read_complex(self.folder / f"{PREFIX}divider_{rail}.txt", ["i(vdclk)"])
             inputs.append(np.median(-current.imag / (2 * np.pi * frequency)))
         divider_input = float(np.mean(inputs))
         if not 1e-15 < divider_input < 200e-15:
@@ -458,10 +458,20 @@ def measure(folder, header, netlist, vdd, ratio, band, noise=True):
 
 def model_settle_cycles(parameters, ratio, band, first_reference, first_frame, start_voltage, stop):
     """The model's settle_cycles from the lock run's own start, judged as the lock bench judges the transistors."""
-    from budiv.model import EventLoop, Start
     loop = EventLoop(parameters, ratio, unit_count(ratio, band))
     references, vco_edges = loop.run(Start(first_reference, first_frame, start_voltage), stop)
     return settle_cycles(references, vco_edges, ratio)
+
+
+def model_settle(folder, header, netlist, vdd, ratio, band, first_reference, first_frame, start_voltage, stop):
+    """Block runs at the lock bench's corner, then the model from the lock run's start: its first reference and
+    frame rising edges (s), the start voltage on vctrl and every capacitor's top plate, and its last time (s).
+    Returns the model's settle_cycles, None when it does not settle. A failed block run raises SystemExit."""
+    try:
+        parameters, _, _ = measure(folder, header, netlist, vdd, ratio, band, noise=False)
+        return model_settle_cycles(parameters, ratio, band, first_reference, first_frame, start_voltage, stop)
+    except (ModelError, WaveformError) as error:
+        raise SystemExit(f"loop model: {error}")
 
 
 # BENCH
