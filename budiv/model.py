@@ -294,6 +294,9 @@ class DiscreteLoop:
         magnitude = np.abs(gain)
         if magnitude[0] < 1:
             raise ModelError("loop gain under 1 at the lowest frequency")
+        # a type-2 loop starts at -180 degrees, and a pump of the wrong sign at 0
+        if gain[0].real > 0:
+            raise ModelError("the loop's feedback is positive")
         above = np.nonzero(magnitude < 1)[0]
         if above.size == 0:
             return 180.0 + float(np.degrees(phase[-1])), nyquist

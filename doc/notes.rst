@@ -755,6 +755,56 @@ Planted balancer fault not caught
   figures at ss_cold in band 1 are unchanged (mismatch 0.106%, idle current
   0.041 against 0.042 nA).
 
+Loop model
+----------
+
+VCO curve with the divider running
+  The first curve run carried the extracted divider as the VCO's load, as
+  the lock bench's search does. It held the divider in reset after the
+  first level, yet 16 levels from 0.2 to 0.9 V took 627 s at tt, N=12, more
+  than the whole budget of the block runs (model bench's VCO run by hand,
+  tt, schematic VCO). The curve run now loads the VCO with the clk pin
+  buffer and a capacitor for the divider's clock input, read by an .ac run
+  of the divider held in reset, 12.0 and 11.5 fF with the clock at vss and
+  vdd. That run takes 30 to 42 s, and its curve lies within 0.02% of the
+  run with the divider at 0.5 and 0.9 V (320.89 against 320.89 MHz, 654.08
+  against 654.13 MHz). A separate start run of 110 to 120 ns keeps the
+  running divider for the VCO's first edge and the first frame edge.
+
+Divider input read at half the supply
+  Read with its clock input at half the supply, the divider in reset gave
+  78, 52 and 36 fF at 100, 200 and 300 MHz, since its first gates sit at
+  their switching point there with gain. The clock sits at a rail except
+  during its edges, so the input is now read at both rails.
+
+False VCO edge at enable
+  The VCO's output leaves its held level with a rising crossing at enable
+  itself, 0.18 ns after en, while the ring's first fall comes at 35.3 ns
+  (start run, tt, N=12). Counted from that edge the start delay read 0.18 ns.
+  The ring's edges now count from its first fall, which gives 37.47 ns and
+  the first frame edge 5.18 periods later.
+
+Unused units' leakage
+  The first fit of the switched unit, on and off together, left 89.5% error
+  (filter run, tt, with a copy of the unit filter outside the repository
+  before it was merged). Below 10 kHz an unused unit's bottom plate is held
+  by its switch's off-state leakage, about 0.8 GOhm, not by its plate
+  capacitance. The unit model now carries the off resistance of each
+  switch, and on and off fit within 0.5% from 1 kHz to 3 GHz.
+
+Floor of the VCO curve
+  Below the knee the ring runs on its floor current, and 0.25 V read 205.1
+  against 205.6 MHz at 0.2 V. The model's curve is taken flat where a point
+  lies under the one before it, so its lock-point search stays one to one.
+
+Converter noise above its bandwidth
+  The converter's noise referred to vctrl by .noise rises above the
+  converter's bandwidth, where its gain to the starving bias falls from
+  0.205 to 0.017 at 1 GHz and none of that noise reaches the ring. Used as
+  it stands it gave 20.8 ps of random period jitter at N=12 at tt. The noise
+  at the starving bias is now referred to vctrl by the low-frequency gain,
+  which gives 13.0 ps.
+
 Run time
 --------
 

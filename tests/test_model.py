@@ -109,6 +109,8 @@ def test_factor_of_two_and_sign_move_the_answer():
         assert abs(loop.margin()[0] - pm) > 2
     swapped = DiscreteLoop(net, -16e-6, 0.6e9, 12)
     assert max(abs(swapped.poles())) > 1
+    with pytest.raises(ModelError):
+        swapped.margin()
     assert max(abs(base.poles())) < 1
 
 
