@@ -393,6 +393,7 @@ class EventLoop:
         vco_start and the first frame edge falls frame_phase VCO periods later."""
         pump, vco, modes = self.p.pump, self.p.vco, self.modes
         state = self.initial(start.voltage)
+        self.trace = []
         count = int(np.floor((stop - start.first_reference) / self.period)) + 1
         references = start.first_reference + self.period * np.arange(max(count, 0))
         if vco_start is None:
@@ -411,6 +412,7 @@ class EventLoop:
                 i_up, i_down = pump.currents(modes.vctrl @ state)
                 extra = pump.net_charge - (i_up - i_down) * pump.reset - pump.idle * (self.period - pump.reset)
                 state = state + modes.injection * extra
+                self.trace.append((t, modes.vctrl @ state))
                 up = down = False
                 reset_end = None
             if k_ref < references.size and t >= references[k_ref]:
@@ -453,6 +455,7 @@ class EventLoop:
                     break
                 vco_edges += [t + h * _cubic_root(cubic, n) for n in _integers(phase, phase + advance)]
                 state, t, phase = ends, t + h, phase + advance
+                self.trace.append((t, modes.vctrl @ state))
         self.state = state
         return references[references <= stop], np.array(vco_edges)
 
@@ -522,19 +525,20 @@ def lock_from_enable(parameters, ratio, band, first_reference, settle, reference
     return references[0] + settled / reference_hz, references, vco_edges
 
 
-def locked_period_jitter(parameters, ratio, band, reference_hz=REFERENCE_HZ, cycles=60, last=16):
-    """Rms deviation of single VCO periods from their mean over the last reference cycles of a run started
-    at the lock point: the deterministic part that the pump's pulses put on vctrl once a cycle."""
+def locked_figures(parameters, ratio, band, reference_hz=REFERENCE_HZ, cycles=60, last=16, ripple_cycles=8):
+    """From a run started at the lock point: the rms deviation of single VCO periods from their mean over the
+    last reference cycles, the deterministic part that the pump's pulses put on vctrl once a cycle, and the
+    peak-to-peak ripple on vctrl over the last eight cycles, as the lock bench reads it."""
     units = unit_count(ratio, band)
     loop = EventLoop(parameters, ratio, units, reference_hz)
     vlock, _ = parameters.vco.lock_point(ratio * reference_hz)
-    stop = cycles / reference_hz
-    references, vco_edges = loop.run(Start(0.0, 0.0, vlock), stop)
-    chosen = vco_edges[vco_edges >= references[-1 - last]]
-    periods = np.diff(chosen)
+    references, vco_edges = loop.run(Start(0.0, 0.0, vlock), cycles / reference_hz)
+    periods = np.diff(vco_edges[vco_edges >= references[-1 - last]])
     if periods.size < ratio:
         raise ModelError("too few VCO periods in the locked window")
-    return float(np.std(periods))
+    time, control = np.array(loop.trace).T
+    chosen = (time >= references[-1 - ripple_cycles]) & (time <= references[-1])
+    return float(np.std(periods)), float(np.ptp(control[chosen]))
 
 
 def random_period_jitter(noise, net, icp, kvco, ratio, frequency_hz, reference_hz=REFERENCE_HZ):

@@ -9,7 +9,7 @@ from scipy.optimize import least_squares
 
 from budiv.lock import SHUNT, START_NS, SETTLE_NS, ngspice, settle_cycles, step_frequencies
 from budiv.model import (BAND_HZ, REFERENCE_HZ, EventLoop, Filter, ModelError, Noise, Parameters, Pump, Start,
-                         Unit, Vco, band_rows, continuous_margin, lock_from_enable, locked_period_jitter, loop_at,
+                         Unit, Vco, band_rows, continuous_margin, lock_from_enable, locked_figures, loop_at,
                          random_period_jitter, unit_count, worst)
 from budiv.waveform import WaveformError, crossings, read_wrdata
 
@@ -556,7 +556,8 @@ def report(p, extra, ratio, band):
     # JITTER ESTIMATE
     frequency_hz = ratio * REFERENCE_HZ
     random = random_period_jitter(p.noise, loop.net, loop.icp, loop.kvco, ratio, frequency_hz)
-    deterministic = locked_period_jitter(p, ratio, band)
+    deterministic, ripple = locked_figures(p, ratio, band)
+    print(f"ripple_mv = {ripple * 1e3:.2f}")
     print(f"jitter_random_ps = {random * 1e12:.4f}")
     print(f"jitter_deterministic_ps = {deterministic * 1e12:.4f}")
     print(f"jitter_ps = {np.hypot(random, deterministic) * 1e12:.4f}")

@@ -3,8 +3,8 @@ import pytest
 
 from budiv.lock import settle_cycles
 from budiv.model import (DiscreteLoop, EventLoop, Filter, ModelError, Noise, Parameters, Pump, Start, Unit, Vco,
-                         band_ratios, continuous_margin, lock_from_enable, network, random_period_jitter,
-                         unit_count, worst)
+                         band_ratios, continuous_margin, lock_from_enable, locked_figures, network,
+                         random_period_jitter, unit_count, worst)
 
 REFERENCE_HZ = 25e6
 PERIOD = 1 / REFERENCE_HZ
@@ -207,6 +207,17 @@ def test_aligned_charge_sets_a_static_offset():
     assert offset == pytest.approx(-8e-15 / 16e-6, rel=0.05)
 
 
+def test_aligned_charge_sets_the_ripple_and_the_period_jitter():
+    c2 = 2 * 0.08e-12 + 0.04e-12 + 4 * 0.08e-12 * 0.02e-12 / 0.1e-12
+    figures = [locked_figures(parameters(charge=q), 12, 0) for q in (0.0, 5e-15, 10e-15)]
+    assert figures[0][0] < 0.05e-12 and figures[0][1] < 1e-3
+    assert figures[2][1] == pytest.approx(2 * figures[1][1], rel=0.1)
+    # the charge's dip on vctrl lasts charge / Icp before the reset restores it, so its effect on the period
+    # grows as the square of the charge
+    assert figures[2][0] == pytest.approx(4 * figures[1][0], rel=0.35)
+    assert 0.7 * 10e-15 / c2 < figures[2][1] < 1.4 * 10e-15 / c2
+
+
 # CURVES AND NOISE
 
 def test_vco_curve_lock_point_and_slope():
@@ -372,3 +383,17 @@ def test_instance_follows_the_netlist_ports(tmp_path):
     assert instance(netlist, "budiv_ctrl", "xctrl", {"unit2": "u2"}) == "xctrl vdd vss ratio0 match_hi0 band u2 budiv_ctrl"
     with pytest.raises(BlockError):
         instance(netlist, "budiv_div", "xdiv", {})
+
+
+def test_model_bench_prints_every_figure(capsys):
+    from budiv.model_bench import report
+    frequency = np.logspace(3, 10, 71)
+    p = parameters(charge=5e-15)
+    p.noise = Noise(frequency, np.full(71, 1e-14), np.full(71, 1e-22), 0.02)
+    report(p, {"vlock": p.vco.lock_point(300e6)[0], "inputs": 60e-15, "divider_input": 12e-15}, 12, 0)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    for name in ("lock_us", "pm_deg", "l_half_ref", "jitter_ps", "jitter_random_ps", "jitter_deterministic_ps",
+                 "worst_pm_deg", "worst_l_half_ref", "icp_ua", "kvco_ghz_v", "units"):
+        assert np.isfinite(float(printed[name])), name
+    assert printed["units"] == "2"
+    assert float(printed["worst_pm_deg"]) <= float(printed["pm_deg"])
