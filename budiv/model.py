@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -459,10 +459,6 @@ class EventLoop:
         self.state = state
         return references[references <= stop], np.array(vco_edges)
 
-    def voltages(self, state):
-        return self.modes.voltages(state)
-
-
 def _integers(low, high):
     """Whole numbers n with low < n <= high."""
     return np.arange(np.floor(low) + 1, np.floor(high) + 1)
@@ -556,9 +552,3 @@ def random_period_jitter(noise, net, icp, kvco, ratio, frequency_hz, reference_h
     period = 1.0 / frequency_hz
     integrand = frequency_noise * 4 * np.sin(np.pi * f * period) ** 2 / (2 * np.pi * f * frequency_hz) ** 2
     return float(np.sqrt(np.trapezoid(integrand, f)))
-
-
-def with_pump_scaled(parameters, factor):
-    """The same parameters with both pump currents multiplied by factor (tests and what-if runs)."""
-    pump = replace(parameters.pump, up=parameters.pump.up * factor, down=parameters.pump.down * factor)
-    return replace(parameters, pump=pump)
