@@ -766,7 +766,7 @@ VCO curve with the divider running
   tt, schematic VCO). The curve run now loads the VCO with the clk pin
   buffer and a capacitor for the divider's clock input, read by an .ac run
   of the divider held in reset, 12.0 and 11.5 fF with the clock at vss and
-  vdd. That run takes 30 to 42 s, and its curve lies within 0.02% of the
+  vdd. That run takes 30 to 54 s, and its curve lies within 0.02% of the
   run with the divider at 0.5 and 0.9 V (320.89 against 320.89 MHz, 654.08
   against 654.13 MHz). A separate start run of 110 to 120 ns keeps the
   running divider for the VCO's first edge and the first frame edge.
