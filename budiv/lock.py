@@ -83,6 +83,15 @@ def start_sign(text):
     return sign
 
 
+def model_error(model, transistors):
+    """|model / transistors - 1| in percent, nan when either never settles."""
+    if model is None or transistors is None:
+        return float("nan")
+    if transistors <= 0:
+        raise WaveformError(f"settling of {transistors} cycles on transistors")
+    return abs(model / transistors - 1) * 100
+
+
 def locked_slice(time, reference_edges, cycles):
     """The samples of the last `cycles` reference cycles."""
     start = reference_edges[-1 - cycles]
@@ -350,6 +359,15 @@ def main():
     frame_edges = crossings(time, frame, vdd / 2, "rise")
     print(f"start_phase_ps = {(frame_edges[0] - reference_edges[0]) * 1e12:.1f}")
     print(f"start_control_v = {float(np.interp(reference_edges[0], time, control)):.5f}")
+
+    # LOOP MODEL
+    # The model runs its own block runs at this corner and starts from this run's first edges and start voltage.
+    # It is imported here because the model bench takes its decks' pieces from this module.
+    from budiv.model_bench import model_settle
+    model = model_settle(folder, header, netlist, vdd, ratio, band, reference_edges[0], frame_edges[0], vstart,
+                         time[-1])
+    print(f"model_settle_cycles = {model if model is not None else 'nan'}")
+    print(f"model_error_pct = {model_error(model, settled):.2f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from budiv.lock import (average_power, bracket, cycle_error, lock_point, locked_slice, ripple, settle_cycles, start_sign,
+from budiv.lock import (average_power, bracket, cycle_error, lock_point, locked_slice, model_error, ripple, settle_cycles, start_sign,
                         step_frequencies, window_mean, window_periods)
 from budiv.enable import peak_frequency
 from budiv.waveform import WaveformError
@@ -191,3 +191,12 @@ def test_start_sign():
     for text in ("0", "2", "below", ""):
         with pytest.raises(WaveformError):
             start_sign(text)
+
+
+def test_model_error_either_way():
+    assert model_error(30, 40) == pytest.approx(25.0)
+    assert model_error(40, 30) == pytest.approx(33.333, rel=1e-4)
+    assert np.isnan(model_error(None, 30))
+    assert np.isnan(model_error(30, None))
+    with pytest.raises(WaveformError):
+        model_error(30, 0)
