@@ -440,6 +440,49 @@ VCO switch in the bias block
   schematic). A switch on the supply side dropped 11 mV but gave 410.0 MHz.
   Two 4 um fingers give 420.44 MHz.
 
+Pump current of 16 uA
+  The plan's loop table moved the low band's pump from 12 to 16 uA and the
+  high band's from 24 to 32 uA. Scaling the sinks, the up reference, the
+  mirror, the trim, the switches and the dump devices by 4/3 gave 17.39 uA
+  at tt in band 0 (cp bench, schematic), because the sinks sit at a higher
+  drain voltage than the bias diode and give about 1.45 times their width
+  ratio rather than a fixed share of it. The sinks are now 26.7 um and the
+  up references 19 um, which give 16.00 and 31.91 uA at tt (ratio 1.994),
+  and every pump row still holds at the five corners (cp, loops and cpstart
+  benches, schematic). The net charge with aligned edges is now 16.8 to
+  34.9 fC at 0.3 V, against 13 to 28 fC at 12 uA, likely from the larger
+  steered nodes.
+
+Filter
+------
+
+C2 plate of 75 fF (first attempt)
+  Each unit first had a 75 fF C2 plate, from 0.1 pF less a share of the
+  50 fF that the pump's output, the VCO's input and the wiring add. An .ac
+  run of budiv_lf alone, with 40 fF on vctrl for the pump and the VCO, found
+  279 fF on vctrl with two units in use instead of 0.2 pF (tt, schematic),
+  because each rppd adds about 10 fF at its vctrl end and each idle unit
+  about 4 fF through its C2 plate and the switch. The pole fell to 29 MHz.
+  A 35 fF plate gave 0.2 pF with two units, but only 326 fF with six and a
+  pole at 73 MHz, since the constant part of vctrl's load does not grow
+  with the unit count. The plates are now 62 fF, which keeps the pole
+  within 32 to 49 MHz over two to six units at tt and 28 to 42 MHz at
+  ss_cold.
+
+Idle units on vctrl (open)
+  An idle unit still loads vctrl through its 40 kOhm, with about 80 fF
+  behind it (86 fF at ss_cold): the Metal5 bottom plates of its C1, which
+  we estimate at 60 fF from the kit's Metal5 capacitance, the wiring at vz
+  and the resistor's own capacitance. With two units in use the four idle
+  ones add about 0.32 pF behind 10 kOhm, so the impedance's phase peaks at
+  -19.7 degrees at 2.5 MHz, against -12 degrees at 4.2 MHz for ideal
+  elements of 20 kOhm, 18 pF and 0.2 pF (.ac of budiv_lf, tt, schematic;
+  -19.5 degrees at ss_cold). A pump pulse's charge still reaches C1
+  through about the same resistance, so we expect the sampled loop to see
+  little of it and the ripple to see more. The model carries the branch. The plates must lie over the
+  substrate, and a switch in series with R is ruled out at the control
+  voltage, so no change to the unit removes it.
+
 VCO
 ---
 

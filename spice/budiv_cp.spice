@@ -29,48 +29,50 @@ XMBN ib_band bandb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * DOWN
 * The sinks never stop. Their current comes from out while dn is high and from vdd otherwise, so sd
 * never falls to vss, where the long sinks' channel charge would be pulled out of vctrl at every pulse.
-* Switches are wide enough to drop under 20 mV, so the sinks stay near saturation at 0.3 V.
-XMSD out dn sd vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Switches are wide enough to drop under 20 mV at 32 uA, so the sinks stay near saturation at 0.3 V.
+XMSD out dn sd vss sg13_lv_nmos w=5.3u l=0.13u ng=1 as=1.802p ad=1.802p ps=11.28u pd=11.28u
 * The dump device is narrow, so sd idles near the middle of the range
-XMSE vdd dnb sd vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 12 uA per sink, about 2.2 times a diode unit
-XMDN sd ib_cp vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
-XMDNB sd ib_band vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+XMSE vdd dnb sd vss sg13_lv_nmos w=2.65u l=0.5u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
+* 16 uA per sink, so the low band's pump runs at 16 uA and the high band's at 32 uA.
+* The sinks sit at higher drain voltage than the diode, so they give about 1.45 times their width ratio.
+XMDN sd ib_cp vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
+XMDNB sd ib_band vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
 * Half-size dummy takes back the switch's channel charge from out
-XMDD out dnb out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDD out dnb out vss sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
 
 * UP MIRROR
 * The mirror runs at its full current all the time, so its gate never moves and the up current is there as soon as it is steered.
-* 12 um2 PMOS hold the mirror's part of the sample mismatch near 0.7% rms, and at 1.5 um they still saturate at 0.75 V and 1.08 V.
-XMP1 pg pg vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2 d pg vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* About 9 of the 12 uA
-XMREF pg ib_cp vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
-XMREFB pg ib_band vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
+* 16 um2 PMOS hold the mirror's part of the sample mismatch near 0.6% rms, at the same current density as at 12 uA,
+* and at 1.5 um they still saturate at 0.75 V and 1.08 V.
+XMP1 pg pg vdd vdd sg13_lv_pmos w=10.6u l=1.5u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+XMP2 d pg vdd vdd sg13_lv_pmos w=10.6u l=1.5u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+* About 12 of the 16 uA
+XMREF pg ib_cp vss vss sg13_lv_nmos w=19u l=8u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+XMREFB pg ib_band vss vss sg13_lv_nmos w=19u l=8u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
 
 * UP TRIM
 * About a quarter of the up current comes from a static PMOS set by the balancer, wide enough
 * that vbal stays near 0.4 V when it has to carry the most, at ss in the high band
-XMTP d vbal vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMTP d vbal vdd vdd sg13_lv_pmos w=6.6u l=2u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 
 * UP STEERING
 * The source goes to out only while up is high and to vss otherwise, so no current reaches vctrl between pulses.
 * Both PMOS see d at one threshold above vss at the low end of the range, where they act as cascodes.
-XMSA d upb out vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMSA d upb out vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * The dump device is narrow, so d idles near the middle of the range
-XMSB d up vss vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSB d up vss vdd sg13_lv_pmos w=2.65u l=0.3u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
 
 * REPLICA
 * A copy of both paths with the switches held on, so x sits where the source and sink currents are equal
-XMP1R pgr pgr vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMP2R dr pgr vdd vdd sg13_lv_pmos w=8u l=1.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMREFR pgr ib_cp vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
-XMREFRB pgr ib_band vss vss sg13_lv_nmos w=15.3u l=8u ng=1 as=5.202p ad=5.202p ps=31.28u pd=31.28u
-XMTPR dr vbal vdd vdd sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMSAR dr vss x vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMSDR x vdd sdr vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMDNR sdr ib_cp vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
-XMDNRB sdr ib_band vss vss sg13_lv_nmos w=21.5u l=8u ng=1 as=7.31p ad=7.31p ps=43.68u pd=43.68u
+XMP1R pgr pgr vdd vdd sg13_lv_pmos w=10.6u l=1.5u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+XMP2R dr pgr vdd vdd sg13_lv_pmos w=10.6u l=1.5u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+XMREFR pgr ib_cp vss vss sg13_lv_nmos w=19u l=8u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+XMREFRB pgr ib_band vss vss sg13_lv_nmos w=19u l=8u ng=1 as=6.46p ad=6.46p ps=38.68u pd=38.68u
+XMTPR dr vbal vdd vdd sg13_lv_pmos w=6.6u l=2u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+XMSAR dr vss x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMSDR x vdd sdr vss sg13_lv_nmos w=5.3u l=0.13u ng=1 as=1.802p ad=1.802p ps=11.28u pd=11.28u
+XMDNR sdr ib_cp vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
+XMDNRB sdr ib_band vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
 
 * COMPENSATION
 * The trim PMOS is the balancer's second stage, so a Miller capacitor across it splits the poles of vbal and x.

@@ -235,7 +235,7 @@ Blocks
 |---|---|---|
 | budiv_bias | spice/budiv_bias.spice | mirrors ibias to the pump and the VCO converter. The pump's leg stays biased while en is low, so the pump starts at its operating point, and only the VCO's current is switched off |
 | budiv_pfd | spice/budiv_pfd.spice | two TSPC flops, reset pulse set by the pump's turn-on, held in reset while en is low |
-| budiv_cp | spice/budiv_cp.spice | static up and down currents steered to vctrl or away from it, 12 uA doubled by band through twin sinks, two-stage complementary-input balancer on a trim PMOS |
+| budiv_cp | spice/budiv_cp.spice | static up and down currents steered to vctrl or away from it, 16 uA doubled by band through twin sinks, two-stage complementary-input balancer on a trim PMOS |
 | budiv_lf | spice/budiv_lf.spice | six units of 40 kOhm rppd, 9 pF and 62 fF of cap_cmim. Units 0 and 1 are always in use (20 kOhm, 18 pF, about 0.25 pF with vctrl's own load), units 2 to 5 join through NMOS switches at their bottom plates |
 | budiv_vco | spice/budiv_vco.spice | threshold-referenced full-scale current, two rppd-degenerated pairs and a high-band step pair, five starved inverters, floor current, level restorer |
 | budiv_clkbuf | spice/budiv_clkbuf.spice | clk pin driver |
