@@ -20,10 +20,7 @@ class ModelError(ValueError):
 
 def unit_count(ratio, band):
     """Filter units in use, as the control logic decodes them from the clamped ratio and the band."""
-    ratio = max(int(ratio), 2)
-    if band == 0:
-        return 3 if ratio <= 11 else 2
-    return 6 if ratio <= 21 else 4
+    return 6 if band else 4
 
 
 def band_ratios(band, reference_hz=REFERENCE_HZ):

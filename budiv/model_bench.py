@@ -335,7 +335,7 @@ class Runs:
         # bandwidth, where none of it reaches the ring.
         gain = vco_output[0] / vco_input[0]
         log = (self.folder / f"{PREFIX}noise.log").read_text()
-        rppd_noise(read_totals(log, "SUMMARY VCO"), ["xvco.xrda", "xvco.xry"])
+        rppd_noise(read_totals(log, "SUMMARY VCO"), ["xvco.xrl0", "xvco.xrl11"])
         rppd_noise(read_totals(log, "SUMMARY PUMP"), ["xcp.xcore.xrz"])
         return frequency, (vco_output / gain) ** 2, pump_output ** 2
 

@@ -483,6 +483,16 @@ Idle units on vctrl (open)
   substrate, and a switch in series with R is ruled out at the control
   voltage, so no change to the unit removes it.
 
+Unit count from the band alone
+  The plan's first table switched units with the ratio to hold Kvco/N
+  near its window as Kvco fell with N. With the exponential VCO Kvco/N is
+  nearly the same at every ratio of a band, so the control logic now sets
+  four units in the low band and six in the high band at every ratio. On
+  the filter the model measures at each corner, the loop keeps at least
+  55 degrees and |L(-1)| at most 0.5 at N=12 with four units for Kvco from
+  0.32 to 1.78 GHz/V, and at N=32 with six units from 0.58 to 3.54 GHz/V
+  at tt (model, filter and pump from the model bench's tt runs).
+
 VCO
 ---
 
@@ -691,6 +701,76 @@ Low band's Kvco at ss_bcs (open)
   converter's slope falls as rppd rises, which holds the loop gain over the
   locked corners, where ss comes with wcs passives. At ss with bcs
   passives both move the same way. No change was tried.
+
+Straight curve against the ring's spread (eighth attempt)
+  We took the step pair out and built the converter from four PMOS and
+  five NMOS pairs on taps that follow vdd, so that the curve would be
+  straight. In band 1 it ran 490 MHz at 0.3 V and 1285 MHz at 0.75 V at
+  tt, and Kvco at 0.5 V still spread from 1.18 (ss_cold) to 2.36 GHz/V
+  (ff_cold), with 2072 to 2165 MHz at full control at the fast corners
+  (scratch decks of the converter and ring at each corner, schematic).
+  A straight curve cannot give both 5% range margins and a narrow Kvco
+  while the ring's frequency at a fixed current spreads 1.7 to 1 over the
+  corners. Not kept.
+
+Ring's spread at a fixed current
+  With an ideal current into vbn the ring with 2 um by 1 um switches ran
+  at 0.72 (ss_cold) to 1.23 (ff_hot) of its typical speed at every
+  current, 1.68 to 1.86 to 1 from 3 to 60 uA. Wider switches on the same
+  4 um starving devices cut that to 1.44 to 1.59 (4 um by 2 um), 1.33 to
+  1.46 (6 um by 3 um) and 1.27 to 1.38 (8 um by 4 um), at more current for
+  the same frequency. Wider starving devices with 4 um by 2 um switches
+  gave 1.60 to 1.67, as their source nodes share more charge with each
+  output (scratch ring decks, schematic, 8 to 60 uA). We took 6 um by 3 um,
+  where 800 MHz at tt needs 47 uA of starving current against 17 uA.
+
+Exponential converter on the old ring (ninth attempt)
+  The loop's gain follows Kvco/N. With f = f0 exp(v/V0) Kvco is f/V0, so
+  Kvco/N is 25 MHz/V0 at every ratio of a band and at every corner, and
+  the loop model then holds at least 56 degrees with fixed counts of four
+  units in the low band and six in the high band for Kvco/N from about 30
+  to 100 MHz/V. We fitted the tail counts of ten pairs at tt so that the
+  ring's frequency rose e-fold every 0.29 V. The model kept at least 56.8
+  degrees everywhere, but with the ring's spread and 1.39 to 1 from the
+  converter's own mirrors the high band gave 760 MHz at 0.75 V at ss_cold
+  and 418 MHz at 0.3 V at ff_hot (converter DC sweeps with the ring's
+  measured frequency at each current, schematic). A steeper curve, 0.32 V,
+  met the range but gave 3.59 GHz/V at 800 MHz at ss_cold and 51.3
+  degrees there. Taps hung from vdd by a fixed drop made ff_hot's bottom
+  worse. Not kept.
+
+Exponential converter on a current-limited ring (tenth attempt, kept)
+  On the ring with 6 um by 3 um switches we fitted the tails so that the
+  current, not the frequency, rises e-fold every 0.26 V at tt. The ring's
+  flattening then lowers Kvco at the slow corner's high lock points by
+  about as much as the taps, a fixed fraction of vdd, steepen it there.
+  The floor moved into na, so the low band is a fixed 10/24 of the high
+  band's current and keeps the same shape, and a 1.25 uA floor straight
+  into vbn holds the low band's bottom above 100 MHz at ss_cold. On the
+  vco bench Kvco at 300 MHz spans 0.84 to 1.09 GHz/V (1.29 to 1) and at
+  800 MHz 1.95 to 2.25 GHz/V (1.16 to 1), and every range margin holds
+  (vco bench, schematic, ``signoff sim signoff/budiv.toml vco --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --samples 0 --at
+  band=0,1``). The model bench gives at least 60.5 degrees at N=12 and
+  N=32 and at least 58.3 degrees over every ratio at every corner (model
+  bench, schematic blocks, extracted divider). The VCO draws 653 uW at
+  800 MHz at tt (vco bench), most of it in the wider ring and its bias.
+  The crossings have not been rerun on this VCO.
+
+Converter start after en
+  In the first cut of the tenth attempt the vco bench read the high band's
+  top at ss_cold at 831 MHz, against 931 MHz from a 300 ns run. The PMOS
+  tail line ptl slewed down from vdd on 5 uA for about 60 ns, and ib_vco
+  charged 2.2 pF of 1 um by 2 um tail gates on its 10 uA. Tail fingers of
+  0.5 um by 1 um, 10 uA into ptl and a tap ladder that stays on while en
+  is low brought the run at 110 ns within 0.2% of the settled one (scratch
+  transient, ss_cold, 0.75 V).
+
+Noise check of the converter
+  The model bench checks that named rppd devices make noise in the VCO's
+  .noise summary, to catch the kit trap where a device reads zero. It
+  named the old converter's degeneration and reference resistors, so it
+  failed on the new VCO. It now names the tap ladder's end resistors.
 
 Whole macro
 -----------

@@ -33,16 +33,10 @@ module budiv_ctrl (
     assign match_hi = match_word(word_hi);
     assign match_lo = match_word(word_lo);
 
-    // Units 0 and 1 are always in use, so K stays in its window as it falls with N in each band
-    function automatic logic [2:0] unit_count(input logic high_band, input logic [5:0] n);
-        if (high_band)
-            unit_count = (n <= 6'd21) ? 3'd6 : 3'd4;
-        else
-            unit_count = (n <= 6'd11) ? 3'd3 : 3'd2;
-    endfunction
-
+    // Units 0 and 1 are always in use. The VCO's curve is exponential, so Kvco/N is alike at every ratio of
+    // a band and the count follows the band alone.
     logic [2:0] units;
-    assign units = unit_count(band, ratio_clamped);
+    assign units = band ? 3'd6 : 3'd4;
 
     assign unit[2] = units >= 3'd3;
     assign unit[3] = units >= 3'd4;

@@ -7,85 +7,103 @@ XMPBS bandb band vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XMNBS bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * BIAS INPUT
-* The kit's width effect moves a 4.8 to 8 um mirror ratio from 0.47 to 0.53 over the corners,
-* so every mirror here is built of equal fingers and sized by their count
-XMNB ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
+* Every device on ib_vco and ptl is a 0.5 um by 1 um finger at 1.25 uA. Equal fingers keep the ratios over the
+* corners, and the small gates let both lines settle within 50 ns of en.
+XMNB ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMNBOFF ib_vco enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* REFERENCES
-* The taps follow vdd, so the pair centres drop with the supply as the ring slows
-XRT vdd vrb vss rppd w=0.5u l=360u b=0
-XRM vrb vra vss rppd w=0.5u l=88u b=0
-XRC vra vrc vss rppd w=0.5u l=96u b=0
-XRB vrc nr vss rppd w=0.5u l=256u b=0
-* no divider current while en is low
-XMNR nr en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* TAIL REFERENCE
+XMNP ptl ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
+XMPTL ptl ptl vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
+XMPTOFF ptl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* THRESHOLD-REFERENCED CURRENT
-* Two stacked diodes less the follower's Vgs leave one Vgs across XRY. The converter's
-* full scale then rises at the slow and cold corners, where the ring needs more current
-XMPX x2 pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMX2 x2 x2 x1 vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
-XMX1 x1 x1 vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
-XMY pv x2 y vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
-XRY y vss vss rppd w=0.5u l=102u b=0
-XMPV pv pv vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
-* tail reference, 5 uA at tt
-XMPV2 nt pv vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
-XMNT nt nt vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMPVOFF pv en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNTOFF nt enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* TAPS
+* Eleven taps 80 mV apart at 1.2 V, from 0.09 V to 0.89 V. They are fractions of vdd, so the curve moves down
+* with the supply as the ring slows. The 5 uA ladder stays on while en is low, so the taps have settled when it rises.
+XRL0 t1 vss vss rppd w=0.5u l=35.25u b=0
+XRL1 t2 t1 vss rppd w=0.5u l=31.33u b=0
+XRL2 t3 t2 vss rppd w=0.5u l=31.33u b=0
+XRL3 t4 t3 vss rppd w=0.5u l=31.33u b=0
+XRL4 t5 t4 vss rppd w=0.5u l=31.33u b=0
+XRL5 t6 t5 vss rppd w=0.5u l=31.33u b=0
+XRL6 t7 t6 vss rppd w=0.5u l=31.33u b=0
+XRL7 t8 t7 vss rppd w=0.5u l=31.33u b=0
+XRL8 t9 t8 vss rppd w=0.5u l=31.33u b=0
+XRL9 t10 t9 vss rppd w=0.5u l=31.33u b=0
+XRL10 t11 t10 vss rppd w=0.5u l=31.33u b=0
+XRL11 vdd t11 vss rppd w=0.5u l=121.42u b=0
 
-* PAIR A
-* wide pair near weak inversion keeps its tails saturated at 1.08 V and -40 C
-XMA1 na vctrl sa1 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMA2 vdd vra sa2 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* degeneration sets the low slope, so Kvco falls as the sheet resistance rises
-XRDA sa1 sa2 vss rppd w=0.5u l=44u b=0
-XMTA1 sa1 nt vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMTA2 sa2 nt vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
+* LOW PAIRS
+* Each pair hands its tail to nq as vctrl rises past its tap. The tails grow from tap to tap so that the sum
+* rises e-fold every 0.26 V of vctrl at tt, which keeps Kvco nearly proportional to the frequency.
+* PMOS pairs take the taps up to 0.49 V, where an NMOS pair's tail has no headroom at 1.08 V.
+XMPT1 ps1 ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPP1 vss vctrl ps1 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPQ1 nq t1 ps1 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PAIR B
-* centred higher with a narrower range, it adds slope where pair A saturates
-XMB1 na vctrl sb1 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMB2 vdd vrb sb2 vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRDB sb1 sb2 vss rppd w=0.5u l=19u b=0
-XMTB1 sb1 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3.36u
-XMTB2 sb2 nt vss vss sg13_lv_nmos w=3u l=2u ng=3 as=0.68p ad=0.68p ps=3.36u pd=3.36u
+XMPT2 ps2 ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPP2 vss vctrl ps2 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPQ2 nq t2 ps2 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* HIGH-BAND STEP
-* A steep pair at 0.32 vdd adds a fixed current in band 1 from about 0.45 V,
-* so the high band's bottom stays near the low band's while its top doubles
-XMC1 nc vctrl sc1 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMC2 vdd vrc sc2 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRDC sc1 sc2 vss rppd w=0.5u l=10u b=0
-XMTC1 sc1 nt tc vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMTC2 sc2 nt tc vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMSC tc band vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPC nc nc vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMPC2 vbn nc vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMPCOFF nc en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPT3 ps3 ptl vdd vdd sg13_lv_pmos w=1u l=1u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
+XMPP3 vss vctrl ps3 vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
+XMPQ3 nq t3 ps3 vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
 
-* OUTPUT MIRROR
-* a third of the pairs' current in band 0, two thirds in band 1
-XMPA na na vdd vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=10.72u pd=8.04u
-XMO0 vbn na vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMO1 n1 na vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMPSW vbn bandb n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPAOFF na en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPT4 ps4 ptl vdd vdd sg13_lv_pmos w=1u l=1u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
+XMPP4 vss vctrl ps4 vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
+XMPQ4 nq t4 ps4 vdd sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
 
-* STACK BIAS
-* ib_vco biases the diode stack of the threshold-referenced current
-XMNP pb ib_vco vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMPP pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u
-XMPPOFF pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPT5 ps5 ptl vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.51p ad=0.34p ps=3.54u pd=2.36u
+XMPP5 vss vctrl ps5 vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
+XMPQ5 nq t5 ps5 vdd sg13_lv_pmos w=8u l=0.3u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
+
+XMPT6 ps6 ptl vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
+XMPP6 vss vctrl ps6 vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+XMPQ6 nq t6 ps6 vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+
+* LOW PAIRS SUM
+XMNQ nq nq vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+XMNQ2 na nq vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
+XMNQOFF nq enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* HIGH PAIRS
+* Short 0.3 um pair devices keep the load on vctrl small. The top tap's tail is cut back from the exponential,
+* so the current flattens above about 0.9 V and the ceiling stays low.
+XMNT7 ns7 ib_vco vss vss sg13_lv_nmos w=5.5u l=1u ng=11 as=1.02p ad=1.02p ps=7.08u pd=7.08u
+XMNP7 na vctrl ns7 vss sg13_lv_nmos w=22u l=0.3u ng=11 as=4.08p ad=4.08p ps=16.08u pd=16.08u
+XMNQ7 vdd t7 ns7 vss sg13_lv_nmos w=22u l=0.3u ng=11 as=4.08p ad=4.08p ps=16.08u pd=16.08u
+
+XMNT8 ns8 ib_vco vss vss sg13_lv_nmos w=7u l=1u ng=14 as=1.36p ad=1.19p ps=9.44u pd=8.26u
+XMNP8 na vctrl ns8 vss sg13_lv_nmos w=28u l=0.3u ng=14 as=5.44p ad=4.76p ps=21.44u pd=18.76u
+XMNQ8 vdd t8 ns8 vss sg13_lv_nmos w=28u l=0.3u ng=14 as=5.44p ad=4.76p ps=21.44u pd=18.76u
+
+XMNT9 ns9 ib_vco vss vss sg13_lv_nmos w=10u l=1u ng=20 as=1.87p ad=1.7p ps=12.98u pd=11.8u
+XMNP9 na vctrl ns9 vss sg13_lv_nmos w=40u l=0.3u ng=20 as=7.48p ad=6.8p ps=29.48u pd=26.8u
+XMNQ9 vdd t9 ns9 vss sg13_lv_nmos w=40u l=0.3u ng=20 as=7.48p ad=6.8p ps=29.48u pd=26.8u
+
+XMNT10 ns10 ib_vco vss vss sg13_lv_nmos w=13u l=1u ng=26 as=2.38p ad=2.21p ps=16.52u pd=15.34u
+XMNP10 na vctrl ns10 vss sg13_lv_nmos w=52u l=0.3u ng=26 as=9.52p ad=8.84p ps=37.52u pd=34.84u
+XMNQ10 vdd t10 ns10 vss sg13_lv_nmos w=52u l=0.3u ng=26 as=9.52p ad=8.84p ps=37.52u pd=34.84u
+
+XMNT11 ns11 ib_vco vss vss sg13_lv_nmos w=16.5u l=1u ng=33 as=2.89p ad=2.89p ps=20.06u pd=20.06u
+XMNP11 na vctrl ns11 vss sg13_lv_nmos w=66u l=0.3u ng=33 as=11.56p ad=11.56p ps=45.56u pd=45.56u
+XMNQ11 vdd t11 ns11 vss sg13_lv_nmos w=66u l=0.3u ng=33 as=11.56p ad=11.56p ps=45.56u pd=45.56u
 
 * FLOOR
-* keeps the ring running at any control voltage. It follows the threshold-referenced current,
-* which falls at the fast and hot corners, where the ring runs quickest on the same current.
-* Fingers of 1.85 um against pv's 2 um trim it to 0.46 of that current, for the low band's
-* bottom at ff_cold. Less raises Kvco at 300 MHz at tt past 0.85 GHz/V
-XMPF vbn pv vdd vdd sg13_lv_pmos w=7.4u l=1u ng=4 as=1.887p ad=1.258p ps=7.74u pd=5.16u
+* 2.5 uA into na keeps the ring running below the lowest tap in both bands
+XMNF na ib_vco vss vss sg13_lv_nmos w=1u l=1u ng=2 as=0.34p ad=0.17p ps=2.36u pd=1.18u
+* 1.25 uA straight into vbn keeps the low band's bottom above 100 MHz at ss_cold, where the vco bench
+* needs 11 edges within 220 ns
+XMPF vbn ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT MIRROR
+* 10 of 24 fingers in the low band, all 24 in the high band. Wide fingers leave the outputs saturated with
+* vbn near 0.87 V at the high band's top at ss_cold.
+XMPA na na vdd vdd sg13_lv_pmos w=48u l=1u ng=24 as=8.84p ad=8.16p ps=34.84u pd=32.16u
+XMO0 vbn na vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.08p ad=3.4p ps=16.08u pd=13.4u
+XMO1 n1 na vdd vdd sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=21.44u pd=18.76u
+XMPSW vbn bandb n1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
+XMPAOFF na en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STARVING BIAS
 * diodes carry a quarter of the starving current, to save power
@@ -96,26 +114,27 @@ XMNOFF vbn enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XMPOFF vbp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * RING
-* switches 2 um and 1 um so the stages stay close to current-limited without loading the ring
+* Switches of 6 um and 3 um against 4 um starving devices keep the stages current-limited. At a fixed current
+* the ring's frequency then spreads 1.33 to 1.46 to 1 over the corners, against 1.7 to 1 with 2 um and 1 um switches.
 XMPS1 sp1 vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=11.04u pd=7.36u
-XMP1 r1 r5 sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 r1 r5 sn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP1 r1 r5 sp1 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMN1 r1 r5 sn1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNS1 sn1 vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
 XMPS2 sp2 vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=11.04u pd=7.36u
-XMP2 r2 r1 sp2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 r2 r1 sn2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 r2 r1 sp2 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMN2 r2 r1 sn2 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNS2 sn2 vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
 XMPS3 sp3 vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=11.04u pd=7.36u
-XMP3 r3 r2 sp3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN3 r3 r2 sn3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 r3 r2 sp3 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMN3 r3 r2 sn3 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNS3 sn3 vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
 XMPS4 sp4 vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=11.04u pd=7.36u
-XMP4 r4 r3 sp4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN4 r4 r3 sn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4 r4 r3 sp4 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMN4 r4 r3 sn4 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNS4 sn4 vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
 XMPS5 sp5 vbp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=11.04u pd=7.36u
-XMP5 r5 r4 sp5 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN5 r5 r4 sn5 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP5 r5 r4 sp5 vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMN5 r5 r4 sn5 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNS5 sn5 vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=5.04u pd=3.36u
 
 * RING HOLD
@@ -138,9 +157,9 @@ XMQ1 qa r4 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u
 XMQ2 db r5 sq vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
 XMQL1 qa qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMQL2 db qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* tails at half a stage's starving current, so the comparator's delay scales with the period
-XMDT st vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=3.36u pd=1.68u
-XMQT sq vbp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=7.36u pd=3.68u
+* tails at a fifth of a stage's starving current, enough for the comparator's own small load
+XMDT st vbn vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMQT sq vbp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * holds db low while both tails are off
 XMNDOFF db enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -158,51 +177,57 @@ XMNO3 clk_vco ob vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3
 * WIRE LOADS
 XCW1 enb vss cparasitic c=2f
 XCW2 bandb vss cparasitic c=1f
-XCW3 ib_vco vss cparasitic c=2f
-XCW4 vrb vss cparasitic c=2f
-XCW5 vra vss cparasitic c=2f
-XCW6 nr vss cparasitic c=1f
-XCW7 sa1 vss cparasitic c=1f
-XCW8 sa2 vss cparasitic c=1f
-XCW9 sb1 vss cparasitic c=1f
-XCW10 sb2 vss cparasitic c=1f
-XCW11 nc vss cparasitic c=1f
-XCW12 sc1 vss cparasitic c=1f
-XCW13 sc2 vss cparasitic c=1f
-XCW14 tc vss cparasitic c=0.5f
-XCW15 vrc vss cparasitic c=2f
-XCW16 na vss cparasitic c=2f
-XCW17 n1 vss cparasitic c=1f
-XCW18 pb vss cparasitic c=1f
-XCW19 x2 vss cparasitic c=1f
-XCW20 x1 vss cparasitic c=1f
-XCW21 y vss cparasitic c=1f
-XCW22 pv vss cparasitic c=2f
-XCW23 nt vss cparasitic c=2f
-XCW24 vbn vss cparasitic c=5f
-XCW25 vbp vss cparasitic c=5f
-XCW26 r1 vss cparasitic c=2f
-XCW27 r2 vss cparasitic c=2f
-XCW28 r3 vss cparasitic c=2f
-XCW29 r4 vss cparasitic c=2f
-XCW30 r5 vss cparasitic c=2f
-XCW31 sp1 vss cparasitic c=0.5f
-XCW32 sp2 vss cparasitic c=0.5f
-XCW33 sp3 vss cparasitic c=0.5f
-XCW34 sp4 vss cparasitic c=0.5f
-XCW35 sp5 vss cparasitic c=0.5f
-XCW36 sn1 vss cparasitic c=0.5f
-XCW37 sn2 vss cparasitic c=0.5f
-XCW38 sn3 vss cparasitic c=0.5f
-XCW39 sn4 vss cparasitic c=0.5f
-XCW40 sn5 vss cparasitic c=0.5f
-XCW41 ob vss cparasitic c=1f
-XCW42 no vss cparasitic c=0.5f
-XCW43 clk_vco vss cparasitic c=5f
-XCW44 da vss cparasitic c=1f
-XCW45 db vss cparasitic c=1f
-XCW46 st vss cparasitic c=1f
-XCW47 qa vss cparasitic c=1f
-XCW48 sq vss cparasitic c=1f
-XCW49 oi vss cparasitic c=1f
+XCW3 ib_vco vss cparasitic c=10f
+XCW4 ptl vss cparasitic c=5f
+XCW5 t1 vss cparasitic c=2f
+XCW6 t2 vss cparasitic c=2f
+XCW7 t3 vss cparasitic c=2f
+XCW8 t4 vss cparasitic c=2f
+XCW9 t5 vss cparasitic c=2f
+XCW10 t6 vss cparasitic c=2f
+XCW11 t7 vss cparasitic c=2f
+XCW12 t8 vss cparasitic c=2f
+XCW13 t9 vss cparasitic c=2f
+XCW14 t10 vss cparasitic c=2f
+XCW15 t11 vss cparasitic c=2f
+XCW16 ps1 vss cparasitic c=1f
+XCW17 ps2 vss cparasitic c=1f
+XCW18 ps3 vss cparasitic c=1f
+XCW19 ps4 vss cparasitic c=1f
+XCW20 ps5 vss cparasitic c=1f
+XCW21 ps6 vss cparasitic c=1f
+XCW22 nq vss cparasitic c=5f
+XCW23 ns7 vss cparasitic c=1f
+XCW24 ns8 vss cparasitic c=1f
+XCW25 ns9 vss cparasitic c=1f
+XCW26 ns10 vss cparasitic c=1f
+XCW27 ns11 vss cparasitic c=1f
+XCW28 na vss cparasitic c=10f
+XCW29 n1 vss cparasitic c=2f
+XCW30 vbn vss cparasitic c=8f
+XCW31 vbp vss cparasitic c=8f
+XCW32 r1 vss cparasitic c=2f
+XCW33 r2 vss cparasitic c=2f
+XCW34 r3 vss cparasitic c=2f
+XCW35 r4 vss cparasitic c=2f
+XCW36 r5 vss cparasitic c=2f
+XCW37 sp1 vss cparasitic c=0.5f
+XCW38 sp2 vss cparasitic c=0.5f
+XCW39 sp3 vss cparasitic c=0.5f
+XCW40 sp4 vss cparasitic c=0.5f
+XCW41 sp5 vss cparasitic c=0.5f
+XCW42 sn1 vss cparasitic c=0.5f
+XCW43 sn2 vss cparasitic c=0.5f
+XCW44 sn3 vss cparasitic c=0.5f
+XCW45 sn4 vss cparasitic c=0.5f
+XCW46 sn5 vss cparasitic c=0.5f
+XCW47 da vss cparasitic c=1f
+XCW48 db vss cparasitic c=1f
+XCW49 st vss cparasitic c=1f
+XCW50 qa vss cparasitic c=1f
+XCW51 sq vss cparasitic c=1f
+XCW52 oi vss cparasitic c=1f
+XCW53 ob vss cparasitic c=1f
+XCW54 no vss cparasitic c=0.5f
+XCW55 clk_vco vss cparasitic c=5f
 .ends budiv_vco
