@@ -453,6 +453,70 @@ Pump current of 16 uA
   34.9 fC at 0.3 V, against 13 to 28 fC at 12 uA, likely from the larger
   steered nodes.
 
+Band ratio at ff_hot
+  We reran the pump rows at the five corners in both bands after the move
+  to 16 uA. Every row held, but at ff_hot the high band gave only 1.93
+  times the low band's current, 31.72 against 16.44 uA at 0.5 V (cp bench,
+  schematic, ``signoff sim signoff/budiv.toml cp --corner ff_hot
+  --schematic --samples 0 --at band=0``, and ``band=1``). With band low the
+  twin sinks' gates sit at vss, and a 26.7 um by 8 um twin still leaked
+  0.56 uA into sd at ff_hot, against 15 nA at tt (scratch operating point
+  of the pump). A switch in each twin's drain stopped it, but its gate and
+  junctions on sd raised the net charge with aligned edges in the high
+  band from 34.1 to 40.8 fC at ff_hot (cp bench). Each twin's source now
+  goes to vss through a 10.6 um switch on band, and each main sink has an
+  equal switch held on, so that both see the same drop. The sinks grew
+  from 26.7 to 27 um to make up for it. The high band's down current is
+  now 1.987 (ss_cold) to 1.998 (ff_cold) times the low band's, 16.03 and
+  32.00 uA at tt, with the net charge back at 17.0 to 35.9 fC (cp bench,
+  schematic, ``signoff sim signoff/budiv.toml cp --corner C --schematic
+  --samples 0 --at band=B`` at the five corners in both bands).
+
+  With this pump every row of the cp, cpstart and loops benches holds at
+  the five corners in both bands, and at 0.3 and 0.75 V for the loops rows
+  (schematic, ``signoff sim signoff/budiv.toml BENCH --corner C --schematic
+  --samples 0 --at band=B``, with ``--at vctrl=V`` for loops). The worst
+  figures are below. The rows over 20 mismatch samples ran at tt with
+  ``--samples 20`` in place of ``--samples 0``.
+
+  ====================  ==========  ===================================
+  row                   limit       worst figure
+  ====================  ==========  ===================================
+  cp_mismatch           5 %         0.127 % (ff_cold, band 0)
+  idle_current          20 nA       -6.43 nA (ff_hot, both bands)
+  pump_start            200 ns      30.9 ns (ff_hot, band 0)
+  amplifier_stability   45 deg      100.1 deg (ff_hot, band 0, 0.3 V)
+  balancer_gain         40 dB       45.9 dB (ss_hot, band 1, 0.75 V)
+  cp_mismatch_samples   5 %         1.64 % (tt, band 0, sample 12)
+  idle_current_samples  20 nA       0.083 nA (tt, band 1, sample 1)
+  ====================  ==========  ===================================
+
+  The planted crossed pair of the balancer still applies to the pump and
+  gives 130.2% mismatch at tt in band 0 (cp bench, schematic, on a copy
+  of the tree with the fault applied).
+
+Pump current over the corners (open)
+  At 0.5 V the low band's down current is 14.39 uA at ss_hot and 17.95 uA
+  at ff_cold, against 16.03 uA at tt (cp bench, schematic, the runs above),
+  from two causes. The bias block's ib_cp is 10.04 uA at ss_cold and
+  11.52 uA at ff_cold (10.76 uA at tt), because its PMOS output sits at a
+  larger drain voltage than its diode, and the supply moves that (scratch
+  operating point of the bias block and the pump, output at 0.5 V,
+  schematic). And the kit's model gives more current per micron in a wider
+  finger at the same bias (0.27 uA/um at 2 um, 0.42 at 12 um, 0.61 at
+  40 um, 8 um long, gate and drain at 0.3 V, tt, scratch run), so the
+  single-finger sinks do not mirror the 12 um diode fingers by their width
+  ratio, and the pump current moves with the corner, 1.41 to 1.56 times
+  ib_cp (same scratch run). At tt the 27 um sinks give 1.32 times their
+  width ratio against the diode's 24 um, and 1.27 times with the drain at
+  the diode's voltage (scratch run), so the finger width, more than the
+  drain voltage, sets the excess. In a scratch run three 12 um fingers
+  against the two diode fingers held that ratio within 1.556 to 1.587 over
+  the five corners.
+  Building every device on ib_cp from one finger width, and a cascode on
+  the bias block's pump output, should hold the current within a few
+  percent. Neither has been tried.
+
 Filter
 ------
 

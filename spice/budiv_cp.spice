@@ -34,9 +34,15 @@ XMSD out dn sd vss sg13_lv_nmos w=5.3u l=0.13u ng=1 as=1.802p ad=1.802p ps=11.28
 * The dump device is narrow, so sd idles near the middle of the range
 XMSE vdd dnb sd vss sg13_lv_nmos w=2.65u l=0.5u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
 * 16 uA per sink, so the low band's pump runs at 16 uA and the high band's at 32 uA.
-* The sinks sit at higher drain voltage than the diode, so they give about 1.45 times their width ratio.
-XMDN sd ib_cp vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
-XMDNB sd ib_band vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
+* A wide finger gives more current per micron in the kit's model, and the sinks sit at a higher drain voltage
+* than the diode, so they give about 1.3 times their width ratio. 27 um makes up for the source switches below.
+XMDN sd ib_cp sm vss sg13_lv_nmos w=27u l=8u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XMDNB sd ib_band st vss sg13_lv_nmos w=27u l=8u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
+* The twin's source is switched by band as well. With only its gate grounded it still leaked 0.56 uA at ff_hot,
+* and the high band gave 1.93 times the low band's current. A drain switch would add to the charge on sd.
+* The main sink has an equal switch held on, so the two stay alike in the high band.
+XMSM sm vdd vss vss sg13_lv_nmos w=10.6u l=0.13u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+XMST st band vss vss sg13_lv_nmos w=10.6u l=0.13u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
 * Half-size dummy takes back the switch's channel charge from out
 XMDD out dnb out vss sg13_lv_nmos w=2.65u l=0.13u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u
 
@@ -71,8 +77,10 @@ XMREFRB pgr ib_band vss vss sg13_lv_nmos w=19u l=8u ng=1 as=6.46p ad=6.46p ps=38
 XMTPR dr vbal vdd vdd sg13_lv_pmos w=6.6u l=2u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
 XMSAR dr vss x vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMSDR x vdd sdr vss sg13_lv_nmos w=5.3u l=0.13u ng=1 as=1.802p ad=1.802p ps=11.28u pd=11.28u
-XMDNR sdr ib_cp vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
-XMDNRB sdr ib_band vss vss sg13_lv_nmos w=26.7u l=8u ng=1 as=9.078p ad=9.078p ps=54.08u pd=54.08u
+XMDNR sdr ib_cp smr vss sg13_lv_nmos w=27u l=8u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XMDNRB sdr ib_band str vss sg13_lv_nmos w=27u l=8u ng=1 as=9.18p ad=9.18p ps=54.68u pd=54.68u
+XMSMR smr vdd vss vss sg13_lv_nmos w=10.6u l=0.13u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
+XMSTR str band vss vss sg13_lv_nmos w=10.6u l=0.13u ng=1 as=3.604p ad=3.604p ps=21.88u pd=21.88u
 
 * COMPENSATION
 * The trim PMOS is the balancer's second stage, so a Miller capacitor across it splits the poles of vbal and x.
@@ -108,6 +116,10 @@ XCW14 d vss cparasitic c=2f
 XCW15 dr vss cparasitic c=1f
 XCW16 vbal vss cparasitic c=2f
 XCW17 cz vss cparasitic c=1f
+XCW18 sm vss cparasitic c=1f
+XCW19 st vss cparasitic c=1f
+XCW20 smr vss cparasitic c=1f
+XCW21 str vss cparasitic c=1f
 .ends budiv_cp_core
 
 .subckt budiv_cp_bal vdd vss ib_cp x out vbal
