@@ -2,7 +2,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := signoff/budiv.toml signoff/budiv_div.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all ctrl layout picture lock test pytest drawn-rules signoff sweep crossings rules clean
+.PHONY: all ctrl layout picture plots lock test pytest drawn-rules signoff sweep crossings rules clean
 
 all: ctrl
 
@@ -33,6 +33,10 @@ build/layout/budiv_div.gds: layout/budiv_div.tcl layout/budiv_cells.tcl
 
 picture: build/layout/budiv_div.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/budiv_div_layout.png
+
+# Phase margin against N and the VCO curves, from the model bench runs of the last signoff run
+plots:
+	$(PYTHON_EXE) scripts/plot_loop.py build/signoff/budiv doc
 
 # MAIN JOB
 lock: ctrl layout

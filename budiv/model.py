@@ -20,7 +20,7 @@ class ModelError(ValueError):
 
 def unit_count(ratio, band):
     """Filter units in use, as the control logic decodes them from the clamped ratio and the band."""
-    return 6 if band else 4
+    return 6 if band else 3
 
 
 def band_ratios(band, reference_hz=REFERENCE_HZ):

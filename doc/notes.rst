@@ -551,11 +551,21 @@ Unit count from the band alone
   The plan's first table switched units with the ratio to hold Kvco/N
   near its window as Kvco fell with N. With the exponential VCO Kvco/N is
   nearly the same at every ratio of a band, so the control logic now sets
-  four units in the low band and six in the high band at every ratio. On
-  the filter the model measures at each corner, the loop keeps at least
-  55 degrees and |L(-1)| at most 0.5 at N=12 with four units for Kvco from
-  0.32 to 1.78 GHz/V, and at N=32 with six units from 0.58 to 3.54 GHz/V
-  at tt (model, filter and pump from the model bench's tt runs).
+  the count from the band alone. We first took four units in the low band,
+  where the model gave at least 60.9 degrees, but N=12 then settled in 41
+  and 44 cycles at ss_cold and 42 and 45 at ss_hot from above and below,
+  against 40 (lock bench, extracted divider, ``signoff sim
+  signoff/budiv.toml lock --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  --samples 0 --at ratio=12 --at band=0 --at start=1,-1``, stopped after
+  the slow corners), as four units halve R and the crossover against the
+  two that N=12 had before. Three
+  units keep at least 57.8 degrees and \|L(-1)\| at most 0.38 over N=10 to 16
+  at every corner (model, on each corner's filter, pump and VCO curve from
+  the model bench's runs at N=12), so the low band uses three and the high
+  band six. The loop keeps at least 55 degrees and \|L(-1)\| at most 0.5 at
+  N=12 with three units for Kvco from 0.33 to 1.25 GHz/V, and at N=32 with
+  six units from 0.82 to 3.30 GHz/V, at every corner; the Kvco rows take
+  these windows.
 
 VCO
 ---
@@ -791,9 +801,8 @@ Ring's spread at a fixed current
 Exponential converter on the old ring (ninth attempt)
   The loop's gain follows Kvco/N. With f = f0 exp(v/V0) Kvco is f/V0, so
   Kvco/N is 25 MHz/V0 at every ratio of a band and at every corner, and
-  the loop model then holds at least 56 degrees with fixed counts of four
-  units in the low band and six in the high band for Kvco/N from about 30
-  to 100 MHz/V. We fitted the tail counts of ten pairs at tt so that the
+  the loop model then holds at least 56 degrees with fixed counts of
+  units per band for Kvco/N from about 30 to 100 MHz/V. We fitted the tail counts of ten pairs at tt so that the
   ring's frequency rose e-fold every 0.29 V. The model kept at least 56.8
   degrees everywhere, but with the ring's spread and 1.39 to 1 from the
   converter's own mirrors the high band gave 760 MHz at 0.75 V at ss_cold
@@ -815,9 +824,13 @@ Exponential converter on a current-limited ring (tenth attempt, kept)
   800 MHz 1.95 to 2.25 GHz/V (1.16 to 1), and every range margin holds
   (vco bench, schematic, ``signoff sim signoff/budiv.toml vco --corner
   tt,ss_hot,ss_cold,ff_cold,ff_hot --schematic --samples 0 --at
-  band=0,1``). The model bench gives at least 60.5 degrees at N=12 and
-  N=32 and at least 58.3 degrees over every ratio at every corner (model
-  bench, schematic blocks, extracted divider). The VCO draws 653 uW at
+  band=0,1``). With six units the model bench gives at least 60.5 degrees
+  at N=32 and at least 58.3 degrees over N=16 to 32 at every corner (model
+  bench, schematic blocks, extracted divider, ``signoff sim
+  signoff/budiv.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  --samples 0 --at ratio=32 --at band=1``). At N=32 at tt the loop settles
+  in 34 cycles from above and 37 from below, and the macro draws 1.528 mW
+  (lock bench, extracted divider). The VCO draws 653 uW at
   800 MHz at tt (vco bench), most of it in the wider ring and its bias.
   The crossings have not been rerun on this VCO.
 

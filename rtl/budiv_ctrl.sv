@@ -36,7 +36,7 @@ module budiv_ctrl (
     // Units 0 and 1 are always in use. The VCO's curve is exponential, so Kvco/N is alike at every ratio of
     // a band and the count follows the band alone.
     logic [2:0] units;
-    assign units = band ? 3'd6 : 3'd4;
+    assign units = band ? 3'd6 : 3'd3;
 
     assign unit[2] = units >= 3'd3;
     assign unit[3] = units >= 3'd4;

@@ -142,8 +142,8 @@ def test_garbled_source_fails(tmp_path):
 # FILTER UNITS
 
 def unit_count(band, ratio):
-    """Units in use: four in the low band and six in the high band, at every ratio."""
-    return 6 if band else 4
+    """Units in use: three in the low band and six in the high band, at every ratio."""
+    return 6 if band else 3
 
 
 def unit_pins(count):
@@ -162,20 +162,20 @@ def test_units_equal_table(outputs):
 
 def test_known_units(outputs):
     units = outputs[1]
-    assert [units[0, n] for n in (0, 11, 12, 63)] == ["0011", "0011", "0011", "0011"]
+    assert [units[0, n] for n in (0, 11, 12, 63)] == ["0001", "0001", "0001", "0001"]
     assert [units[1, n] for n in (0, 21, 22, 63)] == ["1111", "1111", "1111", "1111"]
 
 
 def test_table_counts():
-    assert [unit_count(0, n) for n in (0, 1, 2, 10, 12, 16, 63)] == [4] * 7
+    assert [unit_count(0, n) for n in (0, 1, 2, 10, 12, 16, 63)] == [3] * 7
     assert [unit_count(1, n) for n in (0, 16, 21, 22, 32, 63)] == [6] * 6
     assert [unit_pins(n) for n in (2, 3, 4, 6)] == ["0000", "0001", "0011", "1111"]
 
 
-@pytest.mark.parametrize("old, new", [("band ? 3'd6 : 3'd4", "band ? 3'd6 : 3'd3"),
-                                      ("band ? 3'd6 : 3'd4", "band ? 3'd4 : 3'd6"),
-                                      ("band ? 3'd6 : 3'd4", "(ratio_clamped > 6'd16) ? 3'd6 : 3'd4"),
-                                      ("assign unit[4] = units >= 3'd6", "assign unit[4] = units >= 3'd4")])
+@pytest.mark.parametrize("old, new", [("band ? 3'd6 : 3'd3", "band ? 3'd6 : 3'd4"),
+                                      ("band ? 3'd6 : 3'd3", "band ? 3'd3 : 3'd6"),
+                                      ("band ? 3'd6 : 3'd3", "(ratio_clamped > 6'd16) ? 3'd6 : 3'd3"),
+                                      ("assign unit[2] = units >= 3'd3", "assign unit[2] = units >= 3'd4")])
 def test_wrong_count_is_found(tmp_path, old, new):
     text = RTL.read_text()
     assert old in text

@@ -41,7 +41,7 @@ def second_order_crossover(wn2, tau):
 # DECODE
 
 def test_unit_count_follows_the_band():
-    assert [unit_count(n, 0) for n in (0, 1, 2, 10, 11, 12, 16)] == [4] * 7
+    assert [unit_count(n, 0) for n in (0, 1, 2, 10, 11, 12, 16)] == [3] * 7
     assert [unit_count(n, 1) for n in (16, 21, 22, 32, 63)] == [6] * 5
 
 
@@ -395,5 +395,5 @@ def test_model_bench_prints_every_figure(capsys):
     for name in ("lock_us", "pm_deg", "l_half_ref", "jitter_ps", "jitter_random_ps", "jitter_deterministic_ps",
                  "worst_pm_deg", "worst_l_half_ref", "icp_ua", "kvco_ghz_v", "units"):
         assert np.isfinite(float(printed[name])), name
-    assert printed["units"] == "4"
+    assert printed["units"] == "3"
     assert float(printed["worst_pm_deg"]) <= float(printed["pm_deg"])

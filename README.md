@@ -185,11 +185,11 @@ extracted netlist, and the divider's crossings have not been run on it.
 | startup, band 0 and 1 | 56.8, 61.9 ns | 69.6, 77.5 ns | 60.3, 62.0 ns |
 
 The pump, its balancer, the divider and the start meet every row at all
-three crossings. The VCO does not. At ff with 1.08 V and 125 C both bands'
-bottoms are too high, because the pair centres follow vdd down while the
-fast ring does not slow, and at ss with the passives at bcs the low band's
-Kvco is too high. The duty at the clk pin now holds at all three. These
-misses stand in `signoff/pending` under crossings.
+three crossings. The VCO rows above are those of the previous VCO, with
+its step pair, which missed the bottoms at ff with 1.08 V and 125 C and
+Kvco at ss with the passives at bcs. The exponential VCO has not been run
+at the crossings yet, and the startup figures above are of the previous
+VCO too. These stand in `signoff/pending` under crossings.
 
 Run times
 ---------
@@ -237,10 +237,10 @@ Blocks
 | budiv_pfd | spice/budiv_pfd.spice | two TSPC flops, reset pulse set by the pump's turn-on, held in reset while en is low |
 | budiv_cp | spice/budiv_cp.spice | static up and down currents steered to vctrl or away from it, 16 uA doubled by band through twin sinks, two-stage complementary-input balancer on a trim PMOS |
 | budiv_lf | spice/budiv_lf.spice | six units of 40 kOhm rppd, 9 pF and 62 fF of cap_cmim. Units 0 and 1 are always in use (20 kOhm, 18 pF, about 0.25 pF with vctrl's own load), units 2 to 5 join through NMOS switches at their bottom plates |
-| budiv_vco | spice/budiv_vco.spice | threshold-referenced full-scale current, two rppd-degenerated pairs and a high-band step pair, five starved inverters, floor current, level restorer |
+| budiv_vco | spice/budiv_vco.spice | eleven differential pairs on taps of a vdd ladder, whose tails grow so that the converter's current rises e-fold every 0.26 V of vctrl, and a band mirror giving 10/24 of it in the low band; five starved inverters with wide switches, a floor current and a clock comparator. Kvco is then nearly proportional to the frequency, so Kvco/N is alike at every ratio |
 | budiv_clkbuf | spice/budiv_clkbuf.spice | clk pin driver |
 | budiv_div | spice/budiv_div.spice, layout/budiv_div.tcl | the 50%-duty divider, drawn |
-| budiv_ctrl | rtl/budiv_ctrl.sv | the divider's match words match_hi (from N + 1) and match_lo (from N), and the filter's units unit[5:2] from band and N, synthesised to the kit's standard cells |
+| budiv_ctrl | rtl/budiv_ctrl.sv | the divider's match words match_hi (from N + 1) and match_lo (from N), and the filter's units unit[5:2] from band, three units in the low band and six in the high band, synthesised to the kit's standard cells |
 | budiv_pll | spice/budiv_pll.spice | the top level, which only connects the blocks |
 
 Use
