@@ -36,7 +36,7 @@ picture: build/layout/budiv_div.gds
 
 # Phase margin against N and the VCO curves, from the model bench runs of the last signoff run
 plots:
-	$(PYTHON_EXE) scripts/plot_loop.py build/signoff/budiv doc
+	python3 scripts/plot_loop.py build/signoff/budiv doc
 
 # MAIN JOB
 lock: ctrl layout

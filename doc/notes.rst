@@ -567,6 +567,18 @@ Unit count from the band alone
   six units from 0.82 to 3.30 GHz/V, at every corner; the Kvco rows take
   these windows.
 
+Start below at the slow corners (open)
+  With three units in the low band N=12 settles from 60 mV above in 40
+  cycles at ss_hot and 39 at ss_cold, but from 60 mV below in 42 and 41,
+  against 40 (lock bench, extracted divider, CI run named in the README).
+  Four units gave 45 and 44 from below (first attempt), three units 42 and
+  41 (second attempt). Kvco at N=12 is now about 1 GHz/V, so the start is
+  a step of about 60 MHz, against 36 to 48 MHz with the previous VCO. Two
+  units would raise the
+  crossover but leave the model at about 50 degrees with this Kvco. A
+  third attempt has not been made; a larger C1 per unit with the same R,
+  or a start state nearer the lock point, are the next candidates.
+
 VCO
 ---
 
@@ -833,6 +845,13 @@ Exponential converter on a current-limited ring (tenth attempt, kept)
   (lock bench, extracted divider). The VCO draws 653 uW at
   800 MHz at tt (vco bench), most of it in the wider ring and its bias.
   The crossings have not been rerun on this VCO.
+
+  Between 0.3 and 0.75 V the bands are now wider than before, 107 to 526
+  MHz in the low band at ss_cold against 145 to 443 MHz, because an
+  exponential curve spans more between the same control voltages. The plan
+  asked for narrower ranges to bring Kvco down. Here Kvco at the lock
+  points is held by the curve's shape instead, and the wider top costs the
+  VCO ceiling row (see its item in signoff/pending).
 
 Converter start after en
   In the first cut of the tenth attempt the vco bench read the high band's

@@ -43,58 +43,82 @@ Every figure below is from the CI run on a clean clone of this landing
 names another run. The divider is simulated from its extracted layout in
 every bench that uses it. The other blocks are schematics, with junction
 areas and estimated wire loads. Rows not met stand in `signoff/pending`
-with their best figures.
+with their best figures. The divider rows repeat the figures of the previous
+landing's CI run, as the divider did not change. This run's divider bench
+runs are in its folder and have not been read row by row here.
 
 | Row | Limit | Figure |
 |---|---|---|
-| lock_low_band, N=12 | at most 40 cycles | 31 (tt), 40 (ss_hot), 39 (ss_cold), 25 (ff_cold), 26 (ff_hot) |
-| lock_high_band, N=32, tt | at most 40 cycles | 31 |
-| power at 800 MHz, tt | at most 1.6 mW | 1.124 mW, against 0.650 mW with the divider's schematic before it was drawn |
-| power at 300 MHz, tt | none | 0.566 mW |
-| vco_low_band_bottom | at most 250 MHz | 144.9 (ss_cold) to 233.4 MHz (ff_cold) |
-| vco_low_band_top | at least 400 MHz | 443.3 (ss_cold) to 635.5 MHz (ff_cold) |
-| vco_high_band_bottom | at most 400 MHz | 150.7 (ss_cold) to 309.9 MHz (ff_hot) |
-| vco_high_band_top | at least 800 MHz | 855.5 (ss_cold) to 1412.9 MHz (ff_cold) |
+| lock_low_band, N=12 | at most 40 cycles | 35 (tt), 40 (ss_hot), 39 (ss_cold), 31 (ff_cold), 30 (ff_hot) |
+| lock_high_band, N=32, tt | at most 40 cycles | 34 |
+| power at 800 MHz, tt | at most 1.6 mW | 1.528 mW |
+| power at 300 MHz, tt | none | 0.841 mW |
+| model_agreement, N=12 | at most 25% | 8.57 (tt), 10.00 (ss_hot), 10.26% (ss_cold) |
+| phase_margin_low_band, model, N=12 | at least 55 deg | 58.23 (ss_cold) to 61.48 deg (ss_hot), 60.74 at tt |
+| phase_margin_high_band, model, N=32 | at least 55 deg | 60.44 (ff_cold) to 65.75 deg (ss_hot), 62.63 at tt |
+| model_lock_low_band, model, N=12 from enable | at most 3 us | 0.54 (tt) to 1.82 us (ss_cold) |
+| model_lock_high_band, model, N=32 from enable | at most 3 us | 0.82 (ff_hot) to 2.02 us (ss_cold) |
+| vco_low_band_bottom | at most 250 MHz | 106.8 (ss_cold) to 198.0 MHz (ff_hot) |
+| vco_low_band_top | at least 400 MHz | 525.7 (ss_cold) to 668.7 MHz (ff_hot) |
+| vco_high_band_bottom | at most 400 MHz | 203.9 (ss_cold) to 365.8 MHz (ff_hot) |
+| vco_high_band_top | at least 800 MHz | 907.3 (ss_cold) to 1286.2 MHz (ff_hot) |
 | cp_mismatch, every corner | at most 5% | 0.03 to 0.13% |
-| cp_mismatch_samples, tt | at most 5% | at most 1.78% over 20 samples in each band |
-| amplifier_stability | at least 45 deg | 92.6 deg (ff_hot) |
-| startup | at most 200 ns | 54.5 to 79.6 ns (ss_cold, band 1) |
+| cp_mismatch_samples, tt | at most 5% | at most 1.64% over 20 samples in each band |
+| amplifier_stability | at least 45 deg | 100.1 deg (ff_hot, band 0, 0.3 V) |
+| startup | at most 200 ns | 50.1 to 88.9 ns (ss_cold, band 1) |
 | divider_count at 850 MHz, ss_hot and ss_cold, extracted | within 0.01 | at most 1.41e-4 periods at N=2, 3, 9, 10 and 63 |
 | divider_duty at 850 MHz, extracted | 47 to 53% | 50.78 to 51.70% at N=9 and 10 |
 | divider_duty_samples, ss_hot, extracted | 47 to 53% | 50.69 to 51.85% at N=9 and 10 over 20 samples |
 | divider_count_drawn, extracted | within 0.01 | at most 1.27e-4 periods (ss_cold, N=2) at N=2, 3, 9, 10 and 63 on the divider-alone bench; `signoff/budiv_div.toml` signs off with SIGNOFF PASS |
-| ripple_low_band, tt (stretch) | at most 3 mV | 58.7 mV, not met |
-| ripple_high_band, tt (stretch) | at most 3 mV | 42.8 mV, not met |
+| ripple_low_band, tt (stretch) | at most 3 mV | 29.6 mV, not met |
+| ripple_high_band, tt (stretch) | at most 3 mV | 17.4 mV, not met |
+| jitter at 800 MHz, model estimate (stretch) | at most 4 ps | 3.80 ps at tt (2.46 random, 2.90 deterministic) and 2.92 to 3.14 ps at the slow corners; 4.90 (ff_cold) and 7.58 ps (ff_hot), not met |
+
+The model's figures come from the model bench, which measures the pump,
+the filter and the VCO's curve at each corner from their schematics, with
+the divider's extracted netlist, and runs the exact discrete-time loop.
+The jitter is an estimate from .noise of the VCO's converter and the pump
+with the pump's aligned charge added, and is printed as one.
 
 Rows of the project's own configuration (`signoff/budiv.toml`) hold what the
 plan sets and the specification does not name. They come from the same CI
-run.
+run. The Kvco windows are the loop model's, with three filter units at
+N=12 and six at N=32 (doc/notes.rst, "Unit count from the band alone").
 
 | Row | Window | Figure |
 |---|---|---|
-| kvco_lock_low_band, lock bench, N=12 | 0.36 to 0.85 GHz/V | 0.64 (ff_cold) to 0.81 (tt) |
-| kvco_low_band, vco bench at 300 MHz | 0.36 to 0.85 GHz/V | 0.64 (ff_cold) to 0.82 (ss_cold) |
-| kvco_high_band, vco bench at 800 MHz | 0.5 to 1.15 GHz/V | 0.79 and 0.82 at the slow corners; 2.30 at tt and up to 3.20 at the fast corners, not met |
-| VCO band margins | 238, 420, 380, 840 MHz | met at every corner (233.4 MHz at ff_cold, 855.5 MHz at ss_cold) |
-| vco_duty at the clk pin | 45 to 55% | 49.7 (ff_hot) to 50.9% (ss_hot) |
-| idle_current on vctrl, every corner | within 20 nA | -6.57 nA (ff_hot) to 0.13 nA |
-| idle_current_samples, tt | within 20 nA | -0.03 to 0.06 nA over 20 samples in each band |
-| balancer_gain | at least 40 dB | 45.8 dB (ss_hot, band 1, 0.75 V) |
-| pump_start, cpstart bench | at most 200 ns | 0.2 to 35.4 ns |
+| kvco_lock_low_band, lock bench, N=12 | 0.33 to 1.25 GHz/V | 0.84 (ff_hot) to 1.07 (ss_cold) |
+| kvco_low_band, vco bench at 300 MHz | 0.33 to 1.25 GHz/V | 0.84 (ff_hot) to 1.09 (ss_cold), 1.29 to 1 |
+| kvco_high_band, vco bench at 800 MHz | 0.82 to 3.3 GHz/V | 1.95 (ss_hot) to 2.25 (ff_cold), 1.16 to 1 |
+| VCO band margins | 238, 420, 380, 840 MHz | met at every corner (365.8 MHz at ff_hot and 907.3 MHz at ss_cold in band 1) |
+| vco_duty at the clk pin | 45 to 55% | 50.1 (ss_cold) to 50.8% (ss_hot) |
+| worst_phase_margin_low_band, model, N=10 to 16 | at least 55 deg | 57.82 (ss_cold, N=10) to 61.22 deg (ss_hot) |
+| worst_phase_margin_high_band, model, N=16 to 32 | at least 55 deg | 58.26 (ff_cold, N=22) to 63.00 deg (ss_hot) |
+| worst_l_half_ref_low_band, model | at most 0.5 | 0.263 (ff_hot) to 0.381 (ss_cold, N=10) |
+| worst_l_half_ref_high_band, model | at most 0.5 | 0.305 (ff_hot) to 0.404 (ss_cold, N=18) |
+| lock_low_band_below, N=12, start 60 mV below | at most 40 cycles | 37 (tt), 42 (ss_hot), 41 (ss_cold), 31 (ff_cold), 32 (ff_hot); not met at the slow corners |
+| lock_high_band_below, N=32, tt | at most 40 cycles | 36 |
+| cycle_error rows, largest one-cycle period error over the last 16 cycles | at most 0.5% | 0.040 to 0.104% from above at N=12, 0.047% at N=32; 0.017 to 0.141% from below |
+| idle_current on vctrl, every corner | within 20 nA | -6.43 nA (ff_hot) to 0.31 nA |
+| idle_current_samples, tt | within 20 nA | 0.03 to 0.08 nA over 20 samples in each band |
+| balancer_gain | at least 40 dB | 45.9 dB (ss_hot, band 1, 0.75 V) |
+| pump_start, cpstart bench | at most 200 ns | 0.15 to 30.9 ns |
 | divider_maximum, divmax bench, extracted | at least 1000 MHz | 1200 MHz at tt and the fast corners; at ss_cold and ss_hot N=2, 3 and 13 miscount at 1000 MHz, not met |
-| vco_ceiling, ceiling bench, extracted divider | within 0.01 periods at 1.05 times the VCO at full control | met at tt (1340.0 MHz), ff_cold (1787.0 MHz) and ff_hot (1631.9 MHz); at ss_cold (937.5 MHz) and ss_hot (956.3 MHz) the divider gives too few frame edges, not met |
+| vco_ceiling, ceiling bench, extracted divider | within 0.01 periods at 1.05 times the VCO at full control | the VCO reaches 1052.7 (ss_hot) to 2221.1 MHz (ff_cold) at full control, 1604.4 MHz at tt, and the divider miscounts (ceiling_error 64) at every corner; not met |
 
-The lock bench also prints the pump current and Kvco at its lock point. Its
-pump run gives 12.04 and 12.01 uA up and down at tt, 24.19 and 24.15 uA at
-N=32, and 11.70 and 11.69 uA at ss_cold, now that the pump stays biased
-while en is low. At N=32 at tt its Kvco at the lock point is 2.48 GHz/V. N=32 in the
-high band from enable with vctrl at its preset settles in 1.62 us at
-ss_cold and 1.50 us at ss_hot, with peaks of 897.4 and 910.4 MHz (enable
-bench, extracted divider, `signoff sim signoff/budiv.toml enable` at each
-corner, run by hand, partly beside the CI run). Why the high band's Kvco, the
-divider maximum and the VCO ceiling are still open, and what was tried, is
-in `doc/notes.rst`. The faults found in the plan and in the landings, and
-the test that covers each, are in `doc/design_review.rst`.
+The lock bench also prints the pump current and Kvco at its lock point,
+16.01 and 15.98 uA up and down at N=12 at tt and 32.45 and 32.41 uA at
+N=32, where Kvco is 2.15 GHz/V. The VCO's curves per corner and the
+model's phase margin and |L(-1)| against N per band are below, from the
+model bench runs of the same CI run (`make plots`).
+
+![Phase margin and |L(-1)| against N, model](doc/budiv_phase_margin.png)
+
+![VCO curves per corner, schematic](doc/budiv_vco_curves.png)
+
+Why the start below at the slow corners, the divider maximum and the VCO
+ceiling are still open, and what was tried, is in `doc/notes.rst`. The faults found in the plan and in the
+landings, and the test that covers each, are in `doc/design_review.rst`.
 
 Layout
 ------
@@ -194,17 +218,17 @@ VCO too. These stand in `signoff/pending` under crossings.
 Run times
 ---------
 
-The CI run on a clean clone of this landing (`.ci/run` with an empty HOME)
-took 3617 s, 60.3 minutes, with exit 0. `signoff/budiv_div.toml` ended
-SIGNOFF PASS after about 9 minutes, and `signoff/budiv.toml` SIGNOFF OPEN,
-its spec check taking 58.1 minutes. For its first 50 minutes the ratio
-sweep and the enable bench shared the machine with it, two to six runs at
-a time, so its times are longer than those of a machine of its own. The
-plan asks for 40 minutes, and for 25 minutes for the longest bench, and
-neither is met. The longest bench is the lock bench, whose six runs all
-start at once and took 33 to 44 minutes each, the longest the N=32 run at
-tt. Alone at tt that run takes 34.7 minutes on the extracted divider
-(`signoff sim ... lock`).
+The CI run on a clean clone of this landing's code (`.ci/run` with an empty
+HOME) took 5220 s, 87.0 minutes, and exited 2. `signoff/budiv_div.toml`
+ended SIGNOFF PASS and `signoff/budiv.toml` SIGNOFF FAIL, its spec check
+taking 84.5 minutes. Every failed item but one was on the pending list.
+The one was the project's own row lock_low_band_below, 42 cycles at ss_hot
+and 41 at ss_cold against 40, which this landing then added to
+`signoff/pending` with the README's figures and notes. CI has not been
+rerun since, so the landing is not shown green. The plan asks for 40
+minutes and 25 for the longest bench, and neither is met. The lock bench
+now runs twelve closed loops, both starts at N=12 at every corner and at
+N=32 at tt, beside the model and ceiling benches.
 
 Since the 75-minute CI run of an earlier landing the lock bench's closed
 loop runs 56 reference cycles instead of 64, checked on cut runs, and the
