@@ -9,10 +9,12 @@ XMNBS bandb band vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * BIAS INPUT
 * Every device on ib_vco and ptl is a 0.5 um by 1 um finger at 1.25 uA. Equal fingers keep the ratios over the
 * corners, and the small gates let both lines settle within 50 ns of en.
+* 10 uA from the bias block in eight fingers
 XMNB ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMNBOFF ib_vco enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TAIL REFERENCE
+* 10 uA into ptl, so it slews from vdd within about 30 ns of en
 XMNP ptl ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMPTL ptl ptl vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMPTOFF ptl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -37,6 +39,7 @@ XRL11 vdd t11 vss rppd w=0.5u l=121.42u b=0
 * Each pair hands its tail to nq as vctrl rises past its tap. The tails grow from tap to tap so that the sum
 * rises e-fold every 0.26 V of vctrl at tt, which keeps Kvco nearly proportional to the frequency.
 * PMOS pairs take the taps up to 0.49 V, where an NMOS pair's tail has no headroom at 1.08 V.
+* one 1.25 uA finger per tail unit, pair devices 2 um by 0.3 um a finger, near weak inversion
 XMPT1 ps1 ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPP1 vss vctrl ps1 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPQ1 nq t1 ps1 vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -62,6 +65,7 @@ XMPP6 vss vctrl ps6 vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=3.4p ad=2.72p ps=13.4u
 XMPQ6 nq t6 ps6 vdd sg13_lv_pmos w=16u l=0.3u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
 
 * LOW PAIRS SUM
+* 2 um by 1 um fingers keep nq low enough for the PMOS pairs at ss_cold
 XMNQ nq nq vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
 XMNQ2 na nq vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.4p ad=2.72p ps=13.4u pd=10.72u
 XMNQOFF nq enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -69,6 +73,7 @@ XMNQOFF nq enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * HIGH PAIRS
 * Short 0.3 um pair devices keep the load on vctrl small. The top tap's tail is cut back from the exponential,
 * so the current flattens above about 0.9 V and the ceiling stays low.
+* NMOS pairs from 0.57 V, where their tails keep 0.1 V at ss_cold; the same fingers as the PMOS pairs
 XMNT7 ns7 ib_vco vss vss sg13_lv_nmos w=5.5u l=1u ng=11 as=1.02p ad=1.02p ps=7.08u pd=7.08u
 XMNP7 na vctrl ns7 vss sg13_lv_nmos w=22u l=0.3u ng=11 as=4.08p ad=4.08p ps=16.08u pd=16.08u
 XMNQ7 vdd t7 ns7 vss sg13_lv_nmos w=22u l=0.3u ng=11 as=4.08p ad=4.08p ps=16.08u pd=16.08u
@@ -99,9 +104,11 @@ XMPF vbn ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 * OUTPUT MIRROR
 * 10 of 24 fingers in the low band, all 24 in the high band. Wide fingers leave the outputs saturated with
 * vbn near 0.87 V at the high band's top at ss_cold.
+* 24 fingers keep the diode near weak inversion at the top current, about 100 uA
 XMPA na na vdd vdd sg13_lv_pmos w=48u l=1u ng=24 as=8.84p ad=8.16p ps=34.84u pd=32.16u
 XMO0 vbn na vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.08p ad=3.4p ps=16.08u pd=13.4u
 XMO1 n1 na vdd vdd sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=21.44u pd=18.76u
+* four fingers drop under 20 mV at the high band top
 XMPSW vbn bandb n1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
 XMPAOFF na en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
