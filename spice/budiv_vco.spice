@@ -14,7 +14,7 @@ XMNB ib_vco ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u
 XMNBOFF ib_vco enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TAIL REFERENCE
-* 10 uA into ptl, so it slews from vdd within about 30 ns of en
+* 10 uA into ptl, twice the slew from vdd of the first cut
 XMNP ptl ib_vco vss vss sg13_lv_nmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMPTL ptl ptl vdd vdd sg13_lv_pmos w=4u l=1u ng=8 as=0.85p ad=0.68p ps=5.9u pd=4.72u
 XMPTOFF ptl en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -108,7 +108,7 @@ XMPF vbn ptl vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 XMPA na na vdd vdd sg13_lv_pmos w=48u l=1u ng=24 as=8.84p ad=8.16p ps=34.84u pd=32.16u
 XMO0 vbn na vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=4.08p ad=3.4p ps=16.08u pd=13.4u
 XMO1 n1 na vdd vdd sg13_lv_pmos w=28u l=1u ng=14 as=5.44p ad=4.76p ps=21.44u pd=18.76u
-* four fingers drop under 20 mV at the high band top
+* four fingers, an estimated 20 mV drop at the high band top
 XMPSW vbn bandb n1 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=8.04u pd=5.36u
 XMPAOFF na en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
