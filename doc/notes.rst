@@ -862,6 +862,12 @@ Converter start after en
   is low brought the run at 110 ns within 0.2% of the settled one (scratch
   transient, ss_cold, 0.75 V).
 
+Floating ladder node at ff_hot
+  When the tap ladder was made to stay on, its old switch node kept only
+  its wire load, and the vco bench's operating point failed at ff_hot in
+  band 1 with a singular matrix on that node (vco bench, schematic). The
+  node and its load were removed with the switch.
+
 Noise check of the converter
   The model bench checks that named rppd devices make noise in the VCO's
   .noise summary, to catch the kit trap where a device reads zero. It
