@@ -316,7 +316,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     ratio, band = int(float(os.environ["SIGNOFF_RATIO"])), int(float(os.environ["SIGNOFF_BAND"]))
-    # The locked rows start above the locked voltage, and rows of the project's own start below with start=-1
+    # Start above the locked voltage, or below it where a row sets start=-1
     sign = start_sign(os.environ.get("SIGNOFF_START", "1"))
     pll = Path(__file__).resolve().parent.parent / "spice" / "budiv_pll.spice"
 

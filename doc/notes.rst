@@ -252,8 +252,8 @@ Divider at N=4 at the slow corners (open)
   On the schematic as it now stands, after the drawn divider's wider
   devices, N=4 counts at both slow corners (6.5e-06 periods and 52.08% at
   ss_cold, -2e-06 and 52.02% at ss_hot, divider bench, schematic). The
-  fault is left on the extracted netlist only, where it gives no second
-  frame edge at ss_cold.
+  fault is left on the extracted netlist only, where it miscounts at
+  ss_cold.
 
 Divider at N=4 on the drawing (third attempt)
   On the extracted netlist at ss_cold the reset latch lets go 0.9 ns after
@@ -844,7 +844,12 @@ Exponential converter on a current-limited ring (tenth attempt, kept)
   in 34 cycles from above and 37 from below, and the macro draws 1.528 mW
   (lock bench, extracted divider). The VCO draws 653 uW at
   800 MHz at tt (vco bench), most of it in the wider ring and its bias.
-  The crossings have not been rerun on this VCO.
+  At the ff_lowv_hot crossing (ff, 1.08 V, 125 C, bcs passives) it fails
+  vco_high_band_bottom, with the high band at 432.1 MHz at 0.3 V against
+  at most 400 MHz, while the low band and the high band's top meet their
+  rows (vco bench, schematic, ``signoff sim signoff/crossings.toml vco
+  --corner ff_lowv_hot --schematic --samples 0 --at band=B``). Its other
+  crossings have not been run.
 
   Between 0.3 and 0.75 V the bands are now wider than before, 107 to 526
   MHz in the low band at ss_cold against 145 to 443 MHz, because an
@@ -1344,7 +1349,7 @@ Ratio sweep on the drawing at ss_cold (part)
   =====  ==========  ========  ======================
   2      1.4e-04     53.61     duty
   3      -5.1e-05    55.43     duty
-  4      none        none      no second frame edge
+  4      none        none      miscounts
   5      3.0         none      counts 8
   =====  ==========  ========  ======================
 
