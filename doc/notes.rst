@@ -858,6 +858,19 @@ Exponential converter on a current-limited ring (tenth attempt, kept)
   points is held by the curve's shape instead, and the wider top costs the
   VCO ceiling row (see its item in signoff/pending).
 
+High band bottom at ff_lowv_hot (open)
+  At ff, 1.08 V and 125 C with bcs passives the high band runs at
+  432.1 MHz with control at 0.3 V, against at most 400 MHz, while the low
+  band (230.3 to 897.5 MHz) and the high band's top (1466.4 MHz) meet
+  their rows (vco bench, schematic, ``signoff sim signoff/crossings.toml
+  vco --corner ff_lowv_hot --schematic --samples 0 --at band=B``). At
+  ff_hot, 1.2 V, the same bottom is 365.8 MHz. We expect the cause to be
+  the taps. They are fractions of vdd, so at 1.08 V they sit 10% lower and
+  0.3 V of control passes more of them, which is meant to make up for a
+  slower ring at low supply. Fast devices at 125 C do not slow as much, so
+  the bottom rises. No run has yet split the taps' share from the ring's,
+  and no fix has been tried.
+
 Converter start after en
   In the first cut of the tenth attempt the vco bench read the high band's
   top at ss_cold at 831 MHz, against 931 MHz from a 300 ns run. The PMOS
