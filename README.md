@@ -225,14 +225,22 @@ previous VCO too. These stand in `signoff/pending` under crossings.
 Run times
 ---------
 
-The CI run on a clean clone of this landing's code (`.ci/run` with an empty
-HOME) took 5220 s, 87.0 minutes, and exited 2. `signoff/budiv_div.toml`
-ended SIGNOFF PASS and `signoff/budiv.toml` SIGNOFF FAIL, its spec check
-taking 84.5 minutes. Every failed item but one was on the pending list.
-The one was lock_low_band_below, 42 cycles at ss_hot and 41 at ss_cold
-against 40, which now stands in `signoff/pending` among the rows not met.
-The plan asks for 40
-minutes and 25 for the longest bench, and neither is met. The lock bench
+The CI run on a clean clone of the previous landing's code (`.ci/run` with
+an empty HOME) took 5220 s, 87.0 minutes, and exited 2.
+`signoff/budiv_div.toml` ended SIGNOFF PASS and `signoff/budiv.toml`
+SIGNOFF FAIL, its spec check taking 84.5 minutes. Every failed item but
+one was on the pending list. The one was lock_low_band_below, 42 cycles
+at ss_hot and 41 at ss_cold against 40.
+
+The start-below rows then became locked rows, with lock_low_band_below
+among the rows not met in `signoff/pending`, and the circuits did not
+change. The CI run on a clean clone of that commit took 7587 s, 126.5
+minutes, and exited 0, with SIGNOFF PASS for `signoff/budiv_div.toml` and
+SIGNOFF OPEN for `signoff/budiv.toml`, its spec check taking 122.3
+minutes. The figures read from its log (the start-below, ripple and
+jitter rows) equal the previous run's. Why it took longer on the same
+circuits has not been looked into. The plan asks for 40 minutes and 25
+for the longest bench, and neither is met. The lock bench
 now runs twelve closed loops, both starts at N=12 at every corner and at
 N=32 at tt, beside the model and ceiling benches.
 
